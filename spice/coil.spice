@@ -1,0 +1,7 @@
+* caequad lumped coil
+
+* series loss sets Q at f0; no inductance extraction exists, so this stays outside the drawn core
+.subckt caequad_coil a b l=250p q=10 f0=33g
+lcoil a mid {l}
+rloss mid b {2*3.14159265*f0*l/q}
+.ends caequad_coil
