@@ -1,0 +1,1 @@
+"""caequad tester procedure, measurements and command benches."""

@@ -1,0 +1,82 @@
+"""LO measurements"""
+
+import math
+
+import numpy as np
+
+SAMPLES_PER_PERIOD = 128
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _window(time, wave, frequency, start):
+    """Whole periods of one waveform from start to the end of the record, on a uniform grid."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.ndim != 1 or time.shape != wave.shape or time.size < 2:
+        raise MeasureError("time and waveform must be equal one-dimensional records")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))):
+        raise MeasureError("the record holds a value that is not a finite number")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not increase")
+    if not (frequency > 0 and math.isfinite(frequency)):
+        raise MeasureError(f"frequency {frequency} is not positive")
+    period = 1.0 / frequency
+    periods = math.floor((time[-1] - start) / period + 1e-9)
+    if start < time[0] or periods < 1:
+        raise MeasureError(f"the record holds no whole period after {start:g} s")
+    grid = start + np.arange(periods * SAMPLES_PER_PERIOD) * (period / SAMPLES_PER_PERIOD)
+    return grid, np.interp(grid, time, wave)
+
+
+def phasor(time, wave, frequency, start):
+    """Complex amplitude A of the fundamental, with wave = |A| cos(w t + angle(A))."""
+    grid, samples = _window(time, wave, frequency, start)
+    return 2.0 * np.mean(samples * np.exp(-2j * np.pi * frequency * grid))
+
+
+def mean(time, wave, frequency, start):
+    """Average over whole periods from start."""
+    return float(np.mean(_window(time, wave, frequency, start)[1]))
+
+
+def wrap(degrees):
+    """Angle folded into (-180, 180]."""
+    folded = math.fmod(degrees + 180.0, 360.0)
+    folded = folded + 360.0 if folded <= 0 else folded
+    return folded - 180.0
+
+
+def imbalance(i_phasor, q_phasor):
+    """Amplitude error in dB (I over Q) and phase error in degrees from I leading Q by 90."""
+    if abs(i_phasor) == 0 or abs(q_phasor) == 0:
+        raise MeasureError("a phase has no fundamental")
+    amplitude_db = 20.0 * math.log10(abs(i_phasor) / abs(q_phasor))
+    lead = wrap(math.degrees(np.angle(i_phasor) - np.angle(q_phasor)))
+    if lead < 0:
+        raise MeasureError(f"I lags Q by {-lead:.2f} degrees; the phase order is reversed")
+    return amplitude_db, lead - 90.0
+
+
+def irr_db(amplitude_db, phase_deg):
+    """Image rejection ratio from the amplitude and phase errors."""
+    if not (math.isfinite(amplitude_db) and math.isfinite(phase_deg)):
+        raise MeasureError("imbalance is not finite")
+    gain = 10.0 ** (amplitude_db / 20.0)
+    cosine = math.cos(math.radians(phase_deg))
+    image = gain * gain - 2.0 * gain * cosine + 1.0
+    if image <= 0:
+        return math.inf
+    return 10.0 * math.log10((gain * gain + 2.0 * gain * cosine + 1.0) / image)
+
+
+def worst(values, larger_is_worse):
+    """The worst of several figures; a missing or garbled one fails."""
+    if not values:
+        raise MeasureError("no values to pick the worst from")
+    for value in values:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise MeasureError(f"{value!r} is not a finite number")
+    return max(values) if larger_is_worse else min(values)

@@ -1,0 +1,60 @@
+"""Trim search against the detector voltage"""
+
+import math
+from dataclasses import dataclass, field
+
+CODES = 32
+MOST_READINGS = 8
+
+
+class TrimError(RuntimeError):
+    pass
+
+
+@dataclass
+class Trim:
+    code: int
+    readings: dict = field(default_factory=dict)
+
+
+def _checked(code, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise TrimError(f"the reading at code {code} is {value!r}, not a finite number")
+    return float(value)
+
+
+def trim(read, threshold):
+    """Binary search on the reading's sign; returns the code whose reading has the least magnitude.
+
+    read(code) gives the detector voltage at that code. The ends are read first and must differ in sign by
+    at least threshold, which catches a dead detector or a missing LO.
+    """
+    if not threshold > 0:
+        raise TrimError("the threshold must be positive")
+    readings = {}
+
+    def reading(code):
+        if len(readings) >= MOST_READINGS:
+            raise TrimError(f"more than {MOST_READINGS} readings")
+        readings[code] = _checked(code, read(code))
+        return readings[code]
+
+    # read the ends
+    low, high = 0, CODES - 1
+    at_low, at_high = reading(low), reading(high)
+    if abs(at_high - at_low) < threshold:
+        raise TrimError(f"the ends differ by {abs(at_high - at_low):.3g}, under {threshold:.3g}: no LO or a dead detector")
+    if at_low * at_high > 0:
+        raise TrimError(f"both ends read the same sign ({at_low:.3g}, {at_high:.3g}): the zero is out of range")
+
+    # bisect on the sign
+    while high - low > 1:
+        middle = (low + high) // 2
+        if (reading(middle) > 0) == (at_low > 0):
+            low, at_low = middle, readings[middle]
+        else:
+            high = middle
+
+    # keep the least magnitude, lower code on a tie
+    code = min(readings, key=lambda key: (abs(readings[key]), key))
+    return Trim(code, readings)

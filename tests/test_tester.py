@@ -1,0 +1,68 @@
+"""Trim search tests"""
+
+import math
+
+import pytest
+
+from caequad.tester import MOST_READINGS, TrimError, trim
+
+
+def linear(zero, slope=1.0):
+    return lambda code: slope * (code - zero)
+
+
+@pytest.mark.parametrize("zero", [0.4, 5.3, 16.0, 16.2, 24.7, 30.6])
+def test_linear_curve_gives_known_code(zero):
+    result = trim(linear(zero, 0.012), threshold=0.05)
+    assert result.code == round(zero)
+    assert len(result.readings) <= MOST_READINGS
+
+
+def test_sign_flipped_curve():
+    assert trim(linear(11.3, -0.02), threshold=0.05).code == 11
+
+
+def test_curve_with_offset_and_bend():
+    assert trim(lambda code: 0.001 * (code - 20.2) ** 3 + 0.004 * (code - 20.2), threshold=0.05).code == 20
+
+
+@pytest.mark.parametrize("order", [(0.004, -0.009), (-0.009, 0.004), (0.009, -0.004), (-0.004, 0.009)])
+def test_unequal_neighbours_in_both_orders(order):
+    # the sign changes between codes 9 and 10; the smaller magnitude must win whichever side it is on
+    below, above = order
+    def read(code):
+        if code <= 9:
+            return below + 0.01 * (9 - code) * math.copysign(1, below)
+        return above + 0.01 * (code - 10) * math.copysign(1, above)
+    expected = 9 if abs(below) < abs(above) else 10
+    assert trim(read, threshold=0.05).code == expected
+
+
+@pytest.mark.parametrize("garbled", [math.nan, math.inf, None, "0.01", True])
+def test_garbled_reading_fails(garbled):
+    def read(code):
+        return garbled if code == 15 else 0.01 * (code - 12.5)
+    with pytest.raises(TrimError):
+        trim(read, threshold=0.05)
+
+
+def test_garbled_end_fails():
+    with pytest.raises(TrimError):
+        trim(lambda code: math.nan if code == 31 else -0.1, threshold=0.05)
+
+
+def test_flat_curve_fails():
+    with pytest.raises(TrimError, match="no LO"):
+        trim(lambda code: 1e-4 * (code - 15.5), threshold=0.05)
+
+
+def test_same_sign_ends_fail():
+    with pytest.raises(TrimError, match="same sign"):
+        trim(linear(-3.0, 0.01), threshold=0.05)
+    with pytest.raises(TrimError, match="same sign"):
+        trim(linear(40.0, 0.01), threshold=0.05)
+
+
+def test_bad_threshold_fails():
+    with pytest.raises(TrimError):
+        trim(linear(10), threshold=0)
