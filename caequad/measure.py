@@ -3,6 +3,7 @@
 import math
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 SAMPLES_PER_PERIOD = 128
 
@@ -28,7 +29,7 @@ def _window(time, wave, frequency, start):
     if start < time[0] or periods < 1:
         raise MeasureError(f"the record holds no whole period after {start:g} s")
     grid = start + np.arange(periods * SAMPLES_PER_PERIOD) * (period / SAMPLES_PER_PERIOD)
-    return grid, np.interp(grid, time, wave)
+    return grid, CubicSpline(time, wave)(grid)
 
 
 def phasor(time, wave, frequency, start):

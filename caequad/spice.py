@@ -66,7 +66,7 @@ class Session:
         found = {}
         for number, expression in enumerate(expressions):
             output = self.command(f"let caequad_value{number} = {expression}\nprint caequad_value{number}")
-            match = re.search(rf"caequad_value{number}\s*=\s*(\S+)", output)
+            match = re.search(rf"(?m)^caequad_value{number}\s*=\s*(\S+)", output)
             if not match:
                 raise SpiceError(f"no value for {expression}")
             found[expression] = float(match[1])

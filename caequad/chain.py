@@ -1,0 +1,221 @@
+"""Whole-macro bench: trim by the tester procedure, then the band with the code held"""
+
+import argparse
+import math
+import os
+import re
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, netlist, tester
+from .spice import Session, SpiceError
+
+ROOT = Path(__file__).resolve().parent.parent
+BAND_GHZ = (28, 30, 32, 33, 34, 36, 38)
+TRIM_VDD, TRIM_TEMP = 2.5, 27.0
+BALANCED = 16
+STEP = "1p"
+READING_NS = (3.0, 3.5)
+EVALUATION_NS = (0.6, 1.0)
+THRESHOLD_V = 0.02
+OP_TOLERANCE_V = 1e-6
+OP_NODES = ("v(pd_p)-v(pd_n)", "v(xdut.det_p)-v(xdut.det_n)", "v(xdut.vcm)", "v(xdut.ppf_q_p)-v(xdut.ppf_q_n)")
+
+DECK = """* caequad whole macro
+.include {header}
+.include {cells}
+.include {root}/spice/caequad.spice
+.include {root}/benches/loads.spice
+
+.param vsup={vsup} flo=33g c4=1 c3=0 c2=0 c1=0 c0=0
+
+* supplies and bias reference
+vcc vcc 0 {{vsup}}
+vload vload 0 {{vsup}}
+ibias ibias 0 100u
+
+* LO source, 0 dBm available from 100 ohm differential
+vlo_p src_p 0 sin(0 0.4472 {{flo}} 0 0 0)
+vlo_n src_n 0 sin(0 0.4472 {{flo}} 0 0 180)
+rsource_p src_p lo_p 50
+rsource_n src_n lo_n 50
+
+* trim code pins
+vcode4 code4 0 {{c4*vsup}}
+vcode3 code3 0 {{c3*vsup}}
+vcode2 code2 0 {{c2*vsup}}
+vcode1 code1 0 {{c1*vsup}}
+vcode0 code0 0 {{c0*vsup}}
+
+xdut vcc 0 lo_p lo_n ibias code4 code3 code2 code1 code0 i_p i_n q_p q_n pd_p pd_n caequad
+
+* mixer quads and monitor ADC
+xmixer_i vload 0 i_p i_n caequad_mixer_quad
+xmixer_q vload 0 q_p q_n caequad_mixer_quad
+cadc_p pd_p 0 0.5p
+cadc_n pd_n 0 0.5p
+.end
+"""
+
+
+def bits(code):
+    return {f"c{bit}": (code >> bit) & 1 for bit in range(5)}
+
+
+class Chain:
+    def __init__(self, folder, header, cells):
+        self.folder = Path(folder)
+        self.corner_vdd = float(os.environ["SIGNOFF_VDD"])
+        self.corner_temp = float(os.environ["SIGNOFF_TEMP"])
+        deck = self.folder / "chain.sp"
+        deck.write_text(DECK.format(header=header, cells=cells, root=ROOT, vsup=TRIM_VDD))
+        table = netlist.read(cells, ROOT / "spice/caequad.spice")
+        top = ["vcc", "0", "lo_p", "lo_n", "ibias", "code4", "code3", "code2", "code1", "code0",
+               "i_p", "i_n", "q_p", "q_n", "pd_p", "pd_n"]
+        self.hbts = list(netlist.devices(table, "caequad", "xdut", top, netlist.HBT))
+        if len(self.hbts) < 20:
+            raise SystemExit(f"only {len(self.hbts)} HBTs found in the macro")
+        self.session = Session(deck, self.folder)
+        self.vdd, self.temp, self.code, self.frequency = TRIM_VDD, TRIM_TEMP, BALANCED, 33e9
+
+    def set(self, vdd=None, temp=None, code=None, frequency=None):
+        self.vdd = self.vdd if vdd is None else vdd
+        self.temp = self.temp if temp is None else temp
+        self.code = self.code if code is None else code
+        self.frequency = self.frequency if frequency is None else frequency
+        self.session.alter(vsup=self.vdd, flo=f"{self.frequency:.6g}", **bits(self.code))
+
+    def operating_point(self):
+        self.session.analysis("op", self.temp)
+        return self.session.values(*OP_NODES)
+
+    def transient(self, stop_ns):
+        self.session.analysis(f"tran 0.5p {stop_ns}n 0 {STEP}", self.temp)
+
+    def reading(self, code):
+        """Detector voltage at one code: pd_p - pd_n over whole periods after 3 ns."""
+        self.set(code=code)
+        self.transient(READING_NS[1])
+        time_s, waves = self.session.vectors("v(pd_p)", "v(pd_n)")
+        difference = waves["v(pd_p)"] - waves["v(pd_n)"]
+        value = measure.mean(time_s, difference, self.frequency, READING_NS[0] * 1e-9)
+        early = measure.mean(time_s[time_s <= READING_NS[0] * 1e-9], difference[time_s <= READING_NS[0] * 1e-9],
+                             self.frequency, (2 * READING_NS[0] - READING_NS[1]) * 1e-9)
+        self.drift[code] = value - early
+        print(f"  code {code:2d}: {1e3 * value:+9.3f} mV", flush=True)
+        return value
+
+    def evaluate(self, frequency, headroom=False):
+        """Imbalance at the outputs and at the LO buffer bases, at the present code and conditions."""
+        self.set(frequency=frequency)
+        self.transient(EVALUATION_NS[1])
+        names = ["v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)", "v(xdut.ppf_i_p)", "v(xdut.ppf_i_n)",
+                 "v(xdut.ppf_q_p)", "v(xdut.ppf_q_n)", "i(vcc)"]
+        nodes = sorted({node for _, terminals in self.hbts for node in terminals[:3] if node != "0"}) if headroom else []
+        time_s, waves = self.session.vectors(*names, *(f"v({node})" for node in nodes))
+        start = EVALUATION_NS[0] * 1e-9
+
+        def differential(positive, negative):
+            return measure.phasor(time_s, waves[positive] - waves[negative], frequency, start)
+
+        out_i, out_q = differential("v(i_p)", "v(i_n)"), differential("v(q_p)", "v(q_n)")
+        base_i, base_q = differential("v(xdut.ppf_i_p)", "v(xdut.ppf_i_n)"), differential("v(xdut.ppf_q_p)", "v(xdut.ppf_q_n)")
+        amplitude_db, phase_deg = measure.imbalance(out_i, out_q)
+        base_db, base_phase = measure.imbalance(base_i, base_q)
+        result = {"amp_db": amplitude_db, "phase_deg": phase_deg, "irr_db": measure.irr_db(amplitude_db, phase_deg),
+                  "swing_mv": 1e3 * min(abs(out_i), abs(out_q)), "base_mv": 1e3 * min(abs(base_i), abs(base_q)),
+                  "base_amp_db": base_db, "base_phase_deg": base_phase,
+                  "power_mw": -1e3 * self.vdd * measure.mean(time_s, waves["i(vcc)"], frequency, start)}
+        if headroom:
+            def voltage(node):
+                return waves.get(f"v({node})", np.zeros_like(time_s)) if node != "0" else np.zeros_like(time_s)
+            window = time_s >= start
+            result["vce_max_v"] = max(float(np.max((voltage(c) - voltage(e))[window])) for _, (c, b, e, *_) in self.hbts)
+            result["vbc_max_v"] = max(float(np.max((voltage(b) - voltage(c))[window])) for _, (c, b, e, *_) in self.hbts)
+        print(f"  {frequency / 1e9:4.0f} GHz: IRR {result['irr_db']:6.2f} dB, amplitude {amplitude_db:+.3f} dB, "
+              f"phase {phase_deg:+.3f} deg, swing {result['swing_mv']:.0f} mV, base {result['base_mv']:.0f} mV", flush=True)
+        return result
+
+    def run(self, band):
+        self.drift = {}
+
+        # bias point at the trim conditions
+        print(f"operating point at {TRIM_VDD} V, {TRIM_TEMP:g} C, code {BALANCED}", flush=True)
+        self.set(vdd=TRIM_VDD, temp=TRIM_TEMP, code=BALANCED, frequency=33e9)
+        first = self.operating_point()
+
+        # pre-trim error at the balanced code
+        print("pre-trim at 33 GHz", flush=True)
+        pretrim = self.evaluate(33e9)
+
+        # trim by the tester procedure
+        print(f"trim at {TRIM_VDD} V, {TRIM_TEMP:g} C", flush=True)
+        result = tester.trim(self.reading, THRESHOLD_V)
+        readings = result.readings
+        lsb_v = abs(readings[31] - readings[0]) / 31
+        figures = {"code": result.code, "code_margin": min(result.code, 31 - result.code),
+                   "pretrim_deg": abs(pretrim["phase_deg"]), "readings": len(readings),
+                   "settle_lsb": max(abs(drift) for drift in self.drift.values()) / lsb_v}
+
+        # band with the code held, at the corner's supply and temperature
+        self.set(code=result.code)
+        evaluations = {}
+        conditions = (self.corner_vdd, self.corner_temp) if band else (TRIM_VDD, TRIM_TEMP)
+        print(f"code {result.code} held at {conditions[0]} V, {conditions[1]:g} C", flush=True)
+        self.set(vdd=conditions[0], temp=conditions[1])
+        for ghz in (BAND_GHZ if band else (33,)):
+            evaluations[ghz] = self.evaluate(ghz * 1e9, headroom=band)
+
+        # repeat the first bias point; a moved voltage means the mismatch draw changed
+        self.set(vdd=TRIM_VDD, temp=TRIM_TEMP, code=BALANCED, frequency=33e9)
+        last = self.operating_point()
+        moved = {node: last[node] - first[node] for node in first if abs(last[node] - first[node]) > OP_TOLERANCE_V}
+        if moved:
+            raise SystemExit(f"the operating point moved between trim and evaluation: {moved}")
+
+        figures["irr33_db"] = evaluations[33]["irr_db"]
+        if band:
+            figures["irr_min_db"] = measure.worst([value["irr_db"] for value in evaluations.values()], larger_is_worse=False)
+            figures["amp_err_db"] = measure.worst([abs(value["amp_db"]) for value in evaluations.values()], larger_is_worse=True)
+            figures["amp_err_base_db"] = measure.worst([abs(value["base_amp_db"]) for value in evaluations.values()], larger_is_worse=True)
+            figures["phase_err_max_deg"] = measure.worst([abs(value["phase_deg"]) for value in evaluations.values()], larger_is_worse=True)
+            figures["swing38_mv"] = evaluations[38]["swing_mv"]
+            figures["base_min_mv"] = measure.worst([value["base_mv"] for value in evaluations.values()], larger_is_worse=False)
+            figures["vce_max_v"] = measure.worst([value["vce_max_v"] for value in evaluations.values()], larger_is_worse=True)
+            figures["vbc_max_v"] = measure.worst([value["vbc_max_v"] for value in evaluations.values()], larger_is_worse=True)
+            figures["power_mw"] = evaluations[33]["power_mw"]
+            for ghz, value in evaluations.items():
+                figures[f"phase_err_{ghz}g_deg"] = value["phase_deg"]
+                figures[f"amp_err_{ghz}g_db"] = value["amp_db"]
+        return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--mc", action="store_true", help="33 GHz at the trim conditions only, for mismatch samples")
+    arguments = parser.parse_args()
+    started = time.process_time()
+    try:
+        folder, header, cells = (os.environ[name] for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    except KeyError as missing:
+        raise SystemExit(f"{missing} is not set; run this through signoff sim") from None
+    chain = Chain(folder, header, cells)
+    try:
+        figures = chain.run(band=not arguments.mc)
+    except (SpiceError, tester.TrimError, measure.MeasureError) as error:
+        raise SystemExit(f"chain failed: {error}") from None
+    finally:
+        chain.session.close()
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = time.process_time() - started + children.ru_utime + children.ru_stime
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
