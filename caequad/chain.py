@@ -137,7 +137,8 @@ class Chain:
             result["vce_max_v"] = max(float(np.max((voltage(c) - voltage(e))[window])) for _, (c, b, e, *_) in self.hbts)
             result["vbc_max_v"] = max(float(np.max((voltage(b) - voltage(c))[window])) for _, (c, b, e, *_) in self.hbts)
         print(f"  {frequency / 1e9:4.0f} GHz: IRR {result['irr_db']:6.2f} dB, amplitude {amplitude_db:+.3f} dB, "
-              f"phase {phase_deg:+.3f} deg, swing {result['swing_mv']:.0f} mV, base {result['base_mv']:.0f} mV", flush=True)
+              f"phase {phase_deg:+.3f} deg, swing {result['swing_mv']:.0f} mV, base {result['base_mv']:.0f} mV "
+              f"({base_db:+.3f} dB, {base_phase:+.3f} deg)", flush=True)
         return result
 
     def run(self, band):

@@ -178,7 +178,7 @@ C {lab_pin.sym} 20 1800 0 1 {name=l_MREF_B lab=gnd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 1800 0 0 {name=MTAIL l=1u w=1288u ng=92 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=296.1p ad=289.8p ps=1358u pd=1329u}
 T {ratio 46, 4.5 mA at low Vds, wide for Vdsat margin} 360 1870 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 1770 0 1 {name=l_MTAIL_D lab=tail}
-C {lab_pin.sym} 380 1800 0 0 {name=l_MTAIL_G lab=ib}
+C {lab_pin.sym} 380 1800 0 0 {name=l_MTAIL_G lab=ibf}
 C {lab_pin.sym} 420 1830 0 1 {name=l_MTAIL_S lab=gnd}
 C {lab_pin.sym} 420 1800 0 1 {name=l_MTAIL_B lab=gnd}
 T {cascode and input bias} -600 2100 0 0 0.3 0.3 {}
@@ -203,6 +203,14 @@ C {lab_pin.sym} 1200 2130 0 1 {name=l_RD_M lab=vbin}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 2100 0 0 {name=MBIN l=1u w=28u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=12.6p ad=6.3p ps=57.8u pd=28.9u}
 T {100 uA bias branch} 1560 2170 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1620 2070 0 1 {name=l_MBIN_D lab=vbin}
-C {lab_pin.sym} 1580 2100 0 0 {name=l_MBIN_G lab=ib}
+C {lab_pin.sym} 1580 2100 0 0 {name=l_MBIN_G lab=ibf}
 C {lab_pin.sym} 1620 2130 0 1 {name=l_MBIN_S lab=gnd}
 C {lab_pin.sym} 1620 2100 0 1 {name=l_MBIN_B lab=gnd}
+C {sg13g2_pr/rppd.sym} 0 2400 0 0 {name=RFILT w=1u l=38u model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {10 kohm gate filter, keeps the tails' 2f off the shared bias line} 30 2390 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 2370 0 0 {name=l_RFILT_P lab=ib}
+C {lab_pin.sym} 0 2430 0 0 {name=l_RFILT_M lab=ibf}
+C {sg13g2_pr/cap_cmim.sym} 400 2400 0 0 {name=CFILT model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+T {0.6 pF, filter pole near 26 MHz} 430 2390 0 0 0.2 0.2 {}
+C {lab_pin.sym} 400 2370 0 0 {name=l_CFILT_P lab=ibf}
+C {lab_pin.sym} 400 2430 0 0 {name=l_CFILT_M lab=gnd}

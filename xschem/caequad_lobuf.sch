@@ -87,7 +87,7 @@ C {lab_pin.sym} 0 930 0 1 {name=l_RT1_M lab=d1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 900 0 0 {name=MT1 l=1u w=448u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=107.1p ad=100.8p ps=491.3u pd=462.4u}
 T {ratio 16, 1.5 mA at low Vds} 360 970 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 870 0 1 {name=l_MT1_D lab=d1}
-C {lab_pin.sym} 380 900 0 0 {name=l_MT1_G lab=ib}
+C {lab_pin.sym} 380 900 0 0 {name=l_MT1_G lab=ibf}
 C {lab_pin.sym} 420 930 0 1 {name=l_MT1_S lab=gnd}
 C {lab_pin.sym} 420 900 0 1 {name=l_MT1_B lab=gnd}
 T {output pair, out_p side} -600 1200 0 0 0.3 0.3 {}
@@ -211,7 +211,7 @@ C {lab_pin.sym} 0 2730 0 1 {name=l_RT2_M lab=d2}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 2700 0 0 {name=MT2 l=1u w=868u ng=62 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=201.6p ad=195.3p ps=924.8u pd=895.9u}
 T {ratio 31, 3 mA at low Vds} 360 2770 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 2670 0 1 {name=l_MT2_D lab=d2}
-C {lab_pin.sym} 380 2700 0 0 {name=l_MT2_G lab=ib}
+C {lab_pin.sym} 380 2700 0 0 {name=l_MT2_G lab=ibf}
 C {lab_pin.sym} 420 2730 0 1 {name=l_MT2_S lab=gnd}
 C {lab_pin.sym} 420 2700 0 1 {name=l_MT2_B lab=gnd}
 T {reference and cascode bias} -600 3000 0 0 0.3 0.3 {}
@@ -232,6 +232,14 @@ C {lab_pin.sym} 800 3030 0 1 {name=l_CCAS_M lab=vcc}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 3000 0 0 {name=MCAS l=1u w=28u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=12.6p ad=6.3p ps=57.8u pd=28.9u}
 T {100 uA cascode bias} 1160 3070 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 2970 0 1 {name=l_MCAS_D lab=vcas}
-C {lab_pin.sym} 1180 3000 0 0 {name=l_MCAS_G lab=ib}
+C {lab_pin.sym} 1180 3000 0 0 {name=l_MCAS_G lab=ibf}
 C {lab_pin.sym} 1220 3030 0 1 {name=l_MCAS_S lab=gnd}
 C {lab_pin.sym} 1220 3000 0 1 {name=l_MCAS_B lab=gnd}
+C {sg13g2_pr/rppd.sym} 0 3400 0 0 {name=RFILT w=1u l=38u model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {10 kohm gate filter, keeps the tails' 2f off the shared bias line} 30 3390 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 3370 0 0 {name=l_RFILT_P lab=ib}
+C {lab_pin.sym} 0 3430 0 0 {name=l_RFILT_M lab=ibf}
+C {sg13g2_pr/cap_cmim.sym} 400 3400 0 0 {name=CFILT model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+T {0.6 pF, filter pole near 26 MHz} 430 3390 0 0 0.2 0.2 {}
+C {lab_pin.sym} 400 3370 0 0 {name=l_CFILT_P lab=ibf}
+C {lab_pin.sym} 400 3430 0 0 {name=l_CFILT_M lab=gnd}
