@@ -30,14 +30,16 @@ cadc_n pd_n 0 0.5p
 * input buffer and PPF at the LO buffer base, the LO buffer at its output (its own part is the output noise
 * less the base noise times the small-signal gain). No credit is taken for the AM half.
 .control
-save v(i_p) v(i_n) v(q_p) v(q_n) v(xdut.ppf_i_p) v(xdut.ppf_i_n) v(xdut.ppf_q_p) v(xdut.ppf_q_n)
-
 * carriers, peak differential; plain variables carry values across plots
 tran 0.5p 1n 0 1p
-meas tran carrier_base_i pp v(xdut.ppf_i_p,xdut.ppf_i_n) from=0.6n to=1n
-meas tran carrier_base_q pp v(xdut.ppf_q_p,xdut.ppf_q_n) from=0.6n to=1n
-meas tran carrier_out_i pp v(i_p,i_n) from=0.6n to=1n
-meas tran carrier_out_q pp v(q_p,q_n) from=0.6n to=1n
+let wave_base_i = v(xdut.ppf_i_p) - v(xdut.ppf_i_n)
+let wave_base_q = v(xdut.ppf_q_p) - v(xdut.ppf_q_n)
+let wave_out_i = v(i_p) - v(i_n)
+let wave_out_q = v(q_p) - v(q_n)
+meas tran carrier_base_i pp wave_base_i from=0.6n to=1n
+meas tran carrier_base_q pp wave_base_q from=0.6n to=1n
+meas tran carrier_out_i pp wave_out_i from=0.6n to=1n
+meas tran carrier_out_q pp wave_out_q from=0.6n to=1n
 set base_i = $&carrier_base_i
 set base_q = $&carrier_base_q
 set out_i = $&carrier_out_i
@@ -45,20 +47,20 @@ set out_q = $&carrier_out_q
 
 * small-signal gain of each LO buffer
 ac lin 1 33g 33g
-let gain = mag(v(i_p,i_n) / v(xdut.ppf_i_p,xdut.ppf_i_n))
-set gain_i = $&gain[0]
-let gain = mag(v(q_p,q_n) / v(xdut.ppf_q_p,xdut.ppf_q_n))
-set gain_q = $&gain[0]
+let gain = mag((v(i_p) - v(i_n)) / (v(xdut.ppf_i_p) - v(xdut.ppf_i_n)))
+set gain_i = $&gain
+let gain = mag((v(q_p) - v(q_n)) / (v(xdut.ppf_q_p) - v(xdut.ppf_q_n)))
+set gain_q = $&gain
 
 * noise at the bases and at the outputs
 noise v(xdut.ppf_i_p,xdut.ppf_i_n) vlo_p lin 1 33g 33g
-set noise_base_i = $&onoise_spectrum[0]
+set noise_base_i = $&onoise_spectrum
 noise v(xdut.ppf_q_p,xdut.ppf_q_n) vlo_p lin 1 33g 33g
-set noise_base_q = $&onoise_spectrum[0]
+set noise_base_q = $&onoise_spectrum
 noise v(i_p,i_n) vlo_p lin 1 33g 33g
-set noise_out_i = $&onoise_spectrum[0]
+set noise_out_i = $&onoise_spectrum
 noise v(q_p,q_n) vlo_p lin 1 33g 33g
-set noise_out_q = $&onoise_spectrum[0]
+set noise_out_q = $&onoise_spectrum
 
 * refer each part to its own carrier
 let upstream_i = $noise_base_i^2 / (($base_i / 2)^2 / 2)
