@@ -14,7 +14,7 @@ C {iopin.sym} -600 -400 0 0 {name=p6 lab=out_n}
 C {ipin.sym} -600 -380 0 0 {name=p7 lab=ib}
 T {pre-stage pair, in_p side} -600 0 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=QP1A model=npn13G2 spiceprefix=X Nx=1}
-T {0.19 mA each keeps the PPF load light} -40 70 0 0 0.2 0.2 {}
+T {0.25 mA each keeps the PPF load light} -40 70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -30 0 1 {name=l_QP1A_C lab=mid_n}
 C {lab_pin.sym} -20 0 0 0 {name=l_QP1A_B lab=in_p}
 C {lab_pin.sym} 20 30 0 1 {name=l_QP1A_E lab=t1}
@@ -39,7 +39,7 @@ C {lab_pin.sym} 1220 30 0 1 {name=l_QP1D_E lab=t1}
 C {lab_pin.sym} 1220 0 0 1 {name=l_QP1D_S lab=gnd}
 T {pre-stage pair, in_n side} -600 300 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 0 300 0 0 {name=QP2A model=npn13G2 spiceprefix=X Nx=1}
-T {0.19 mA each keeps the PPF load light} -40 370 0 0 0.2 0.2 {}
+T {0.25 mA each keeps the PPF load light} -40 370 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 270 0 1 {name=l_QP2A_C lab=mid_p}
 C {lab_pin.sym} -20 300 0 0 {name=l_QP2A_B lab=in_n}
 C {lab_pin.sym} 20 330 0 1 {name=l_QP2A_E lab=t1}
@@ -63,16 +63,16 @@ C {lab_pin.sym} 1180 300 0 0 {name=l_QP2D_B lab=in_n}
 C {lab_pin.sym} 1220 330 0 1 {name=l_QP2D_E lab=t1}
 C {lab_pin.sym} 1220 300 0 1 {name=l_QP2D_S lab=gnd}
 T {pre-stage load and level} -600 600 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=RLP w=4u l=3.8u model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {264 ohm, pre-stage gain} -40 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=RLP w=4u l=2.9u model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {204 ohm, pre-stage gain} -40 670 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 570 0 1 {name=l_RLP_P lab=vpre}
 C {lab_pin.sym} 0 630 0 1 {name=l_RLP_M lab=mid_p}
-C {sg13g2_pr/rppd.sym} 400 600 0 0 {name=RLN w=4u l=3.8u model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {264 ohm, pre-stage gain} 360 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 600 0 0 {name=RLN w=4u l=2.9u model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {204 ohm, pre-stage gain} 360 670 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 570 0 1 {name=l_RLN_P lab=vpre}
 C {lab_pin.sym} 400 630 0 1 {name=l_RLN_M lab=mid_n}
-C {sg13g2_pr/rppd.sym} 800 600 0 0 {name=RCM w=4u l=6.6u model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {0.45 kohm common drop sets the output pair base} 760 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 600 0 0 {name=RCM w=4u l=4.9u model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {0.33 kohm common drop sets the output pair base} 760 670 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 570 0 1 {name=l_RCM_P lab=vcc}
 C {lab_pin.sym} 800 630 0 1 {name=l_RCM_M lab=vpre}
 C {sg13g2_pr/cap_cmim.sym} 1200 600 0 0 {name=CPRE model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
@@ -80,12 +80,12 @@ T {0.34 pF, holds the load centre tap} 1160 670 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 570 0 1 {name=l_CPRE_P lab=vpre}
 C {lab_pin.sym} 1200 630 0 1 {name=l_CPRE_M lab=vcc}
 T {pre-stage tail} -600 900 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 900 0 0 {name=RT1 w=4u l=1.5u model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {115 ohm hides mirror capacitance at 2f, keeps limiting} -40 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 900 0 0 {name=RT1 w=4u l=0.8u model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {77 ohm hides mirror capacitance at 2f, keeps limiting} -40 970 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 870 0 1 {name=l_RT1_P lab=t1}
 C {lab_pin.sym} 0 930 0 1 {name=l_RT1_M lab=d1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 900 0 0 {name=MT1 l=1u w=448u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=107.1p ad=100.8p ps=491.3u pd=462.4u}
-T {ratio 16, 1.5 mA at low Vds} 360 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 900 0 0 {name=MT1 l=1u w=616u ng=44 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=144.9p ad=138.6p ps=664.7u pd=635.8u}
+T {ratio 22, 2 mA at low Vds} 360 970 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 870 0 1 {name=l_MT1_D lab=d1}
 C {lab_pin.sym} 380 900 0 0 {name=l_MT1_G lab=ibf}
 C {lab_pin.sym} 420 930 0 1 {name=l_MT1_S lab=gnd}
@@ -235,11 +235,12 @@ C {lab_pin.sym} 1220 2970 0 1 {name=l_MCAS_D lab=vcas}
 C {lab_pin.sym} 1180 3000 0 0 {name=l_MCAS_G lab=ibf}
 C {lab_pin.sym} 1220 3030 0 1 {name=l_MCAS_S lab=gnd}
 C {lab_pin.sym} 1220 3000 0 1 {name=l_MCAS_B lab=gnd}
-C {sg13g2_pr/rppd.sym} 0 3400 0 0 {name=RFILT w=1u l=38u model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {10 kohm gate filter, keeps the tails' 2f off the shared bias line} 30 3390 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 3370 0 0 {name=l_RFILT_P lab=ib}
-C {lab_pin.sym} 0 3430 0 0 {name=l_RFILT_M lab=ibf}
-C {sg13g2_pr/cap_cmim.sym} 400 3400 0 0 {name=CFILT model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-T {0.6 pF, filter pole near 26 MHz} 430 3390 0 0 0.2 0.2 {}
-C {lab_pin.sym} 400 3370 0 0 {name=l_CFILT_P lab=ibf}
-C {lab_pin.sym} 400 3430 0 0 {name=l_CFILT_M lab=gnd}
+T {gate filter} -600 3300 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 0 3300 0 0 {name=RFILT w=1u l=38u model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {10 kohm gate filter, keeps the tails' 2f off the shared bias line} -40 3370 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 3270 0 1 {name=l_RFILT_P lab=ib}
+C {lab_pin.sym} 0 3330 0 1 {name=l_RFILT_M lab=ibf}
+C {sg13g2_pr/cap_cmim.sym} 400 3300 0 0 {name=CFILT model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+T {0.6 pF, filter pole near 26 MHz} 360 3370 0 0 0.2 0.2 {}
+C {lab_pin.sym} 400 3270 0 1 {name=l_CFILT_P lab=ibf}
+C {lab_pin.sym} 400 3330 0 1 {name=l_CFILT_M lab=gnd}

@@ -1,0 +1,44 @@
+# Design failures
+
+Each failure met while building caequad, with its cause and the fix. Figures come from schematic runs at the corner named.
+
+## Input buffer
+
+- **Termination too low at fast_cold.** An rsil termination fell to about 34 ohm at the bcs corner with its +3100 ppm/K. The termination is rppd now.
+- **Tail mirror short of headroom.** With 5 um fingers the tail mirror kept less than 0.15 V above Vdsat at slow_cold. The fingers are 14 um now.
+- **Mirrors running low.** Mirrors at 0.4 V Vds ran 6 to 7 percent below a reference diode at 1 V. The finger ratio was raised to match.
+- **Wire loads detuned the tanks.** The 5 fF wire estimates pulled both resonances down. The coils were retuned (input 225 to 215 pH, LO 430 to 390 pH).
+
+## LO buffer
+
+- **Tail capacitance turned limiting into expansion.** The drain capacitance of the tail mirror grounded the common-emitter node at 2f, and the output stage's compression fell from 14 to 4 times. Small series resistors between the tail node and the mirror recover part of it.
+- **Pre-stage Vce above 1.5 V at fast_cold.** With its collectors near vcc the pre-stage passed the limit. A common-mode drop resistor now sets the collectors 0.8 to 0.9 V below vcc, which also lets the pre-stage drive the output pair without a follower.
+- **Active-inductor load.** An HBT with a base resistor as the pre-stage load added more capacitance than it cancelled, so it was dropped.
+- **Compression short of 20 times.** The output pair and the pre-stage collectors put 45 to 50 fF on each interstage node, so 1.5 mA can swing it only about 150 mV differential at 38 GHz and the compression at slow_hot, 38 GHz is 3.7 times. Open: a third stage or a stronger pre-stage costs about 3 mA in all.
+
+## PPF and trim bank
+
+- **Series-pair LSB too small or not binary.** With the hv switch and its hold resistor in series with 1.07 fF, a pair per LSB cell stepped only 0.047 degree, and one shared switch per bit gave steps from 0.018 to 0.435 degree. Each LSB cell is now one minimum cap_cmim with its own switch and hold resistor, so bit k is exactly 2^k cells.
+- **One switch per bit went non-monotonic at slow_hot.** The upper bits lost more to switch on-resistance. A switch and hold per cell keep the weights at every corner.
+- **Hold resistor parasitic.** One 20 kohm rppd strip puts 1.84 fF on the drain (the kit places a strip's substrate capacitance at its ends), which cut the LSB to a third. The hold is split into four strips in series.
+- **Switch drain junction.** A single-finger switch has twice the drain junction and lost 20 percent of the LSB. The switch has two fingers with the drain in the middle.
+- **Floating nodes.** The middle nodes of series MIM pairs had no DC path, the operating point was singular and ngspice fell back to a transient one. They are gone with single-MIM cells.
+- **Output redirection in a deck.** A `>` inside a `.control` let wrote a file named `0` and the monotonic flag read wrong. The deck uses gt, lt and or.
+- **Trim range far too small.** The first bank reached only -1.5 to +1.2 degrees, while the whole macro showed -1.9 degrees of systematic error at code 16 and a pre-trim sigma of about 2 degrees, so the first chain run could not trim (both ends of the code range read the same sign).
+
+## Detector and TIA
+
+- **Booster at the edge of saturation.** An NMOS booster driving the common-gate gate directly had no headroom. A follower now shifts its level.
+- **Low phase margin and peaking.** A PMOS-diode level shifter with a weak booster gave about 55 degrees of margin and 2.7 kohm of peaking. It is replaced by an NPN pair and a follower.
+- **Slow input node.** The 0.36 pF drain junction of W=1920u current sources slowed the TIA input. The sources are W=1120u.
+- **Port delay cut the gain.** At 33 GHz the transconductor-to-quad delay was 82 degrees and the gain fell to 2 uA/deg. A 230 ohm resistor in each quad drive delays it to match.
+- **Zero spread from full drive on the transconductors.** Full LO drive gave a zero sigma of about 0.9 degree; an 18 fF coupling capacitor brought it to 0.43 degree with ideal sources.
+- **Detector zero over the limit.** The 20-seed pdzero run gives a sigma of 0.79 degree and a worst sample of 1.60 degrees against 0.7. HBT area mismatch dominates: 1 fF of base-collector capacitance on one transconductor moves the zero 0.54 degree. A polarity-select prototype cut the sigma only to 0.63 degree because the dominant errors flip sign with polarity. Open.
+
+## Whole macro
+
+- **Third harmonic turned into I/Q phase error.** The input buffer's third harmonic passes the PPF as a negative sequence, so the LO buffer bases carry 15 percent (I) and 9 percent (Q) of 3f, and the limiting buffers turn the difference into about 2.4 degrees of systematic phase error at typical, 33 GHz.
+- **Pre-trim spread dominated by HBT area mismatch.** Twelve seeds give about 2.1 degrees sigma at the outputs. Runs with one mismatch family at a time give about 0.25 degree for MOS and for the passives each, and about half of the HBT part comes from the capacitance on the LO output tanks, the mixer quad's included.
+- **Test sources that start at their peak.** Sources starting at their peak charge coupling capacitors away from the operating point and leave a drift of several nanoseconds. Bench sources start at their mean.
+- **A repeated operating point failed after a transient.** The transient's save list persists in a session, so the final operating point lacked its nodes. The benches save those nodes too.
+- **Breakpoints persist across resume.** A `stop when time > t` stays armed, so a resumed transient stopped at once. Continuing one transient across trim readings was dropped, because a reading still needs about 3 ns for the TIA to settle after a code change.
