@@ -23,7 +23,7 @@ build/xschem/%.spice: xschem/%.sch
 	@tail -n 1 $@ | grep -qx '.ends' || { echo "netlist of $* is cut off"; rm -f $@; exit 1; }
 
 run: netlists
-	$(PYTHON) -m caequad.chain --corner typical
+	signoff sim signoff/caequad.toml chain --corner typical
 
 unit:
 	$(PYTHON) -m pytest -q tests
