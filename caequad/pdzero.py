@@ -57,10 +57,10 @@ xcq_n ppf_q_n 0 cap_cmim w=6e-6 l=6e-6 m=1
 * LO buffers with their coils and mixer quads
 xloi vcc 0 ppf_i_p ppf_i_n i_p i_n ib_loi caequad_lobuf
 xloq vcc 0 ppf_q_p ppf_q_n q_p q_n ib_loq caequad_lobuf
-xli_p vcc i_p caequad_coil l=390p
-xli_n vcc i_n caequad_coil l=390p
-xlq_p vcc q_p caequad_coil l=390p
-xlq_n vcc q_n caequad_coil l=390p
+xli_p vcc i_p caequad_coil l={{coil_lo}}
+xli_n vcc i_n caequad_coil l={{coil_lo}}
+xlq_p vcc q_p caequad_coil l={{coil_lo}}
+xlq_n vcc q_n caequad_coil l={{coil_lo}}
 xmixer_i vload 0 i_p i_n caequad_mixer_quad
 xmixer_q vload 0 q_p q_n caequad_mixer_quad
 
