@@ -83,5 +83,8 @@ echo "pm_deg = $pm_worst"
 echo "ugf_mhz = $&ugf_mhz"
 echo "zt_kohm = $&zt_kohm"
 echo "pole_mhz = $&pole_mhz"
+
+* run time of this deck, single-threaded
+rusage elapsed
 .endc
 .end

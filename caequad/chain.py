@@ -1,17 +1,13 @@
 """Whole-macro bench: trim by the tester procedure, then the band with the code held"""
 
 import argparse
-import math
 import os
-import re
-import resource
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
 
-from . import measure, netlist, tester
+from . import command, measure, netlist, tester
 from .spice import Session, SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -77,6 +73,7 @@ class Chain:
         top = ["vcc", "0", "lo_p", "lo_n", "ibias", "code4", "code3", "code2", "code1", "code0",
                "i_p", "i_n", "q_p", "q_n", "pd_p", "pd_n"]
         self.hbts = list(netlist.devices(table, "caequad", "xdut", top, netlist.HBT))
+        self.mos = list(netlist.devices(table, "caequad", "xdut", top, netlist.MOS))
         if len(self.hbts) < 20:
             raise SystemExit(f"only {len(self.hbts)} HBTs found in the macro")
         self.session = Session(deck, self.folder)
@@ -115,7 +112,7 @@ class Chain:
         self.transient(EVALUATION_NS[1])
         names = ["v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)", "v(xdut.ppf_i_p)", "v(xdut.ppf_i_n)",
                  "v(xdut.ppf_q_p)", "v(xdut.ppf_q_n)", "i(vcc)"]
-        nodes = sorted({node for _, terminals in self.hbts for node in terminals[:3] if node != "0"}) if headroom else []
+        nodes = sorted({node for _, terminals, _ in self.hbts for node in terminals[:3] if node != "0"}) if headroom else []
         time_s, waves = self.session.vectors(*names, *(f"v({node})" for node in nodes))
         start = EVALUATION_NS[0] * 1e-9
 
@@ -134,12 +131,24 @@ class Chain:
             def voltage(node):
                 return waves.get(f"v({node})", np.zeros_like(time_s)) if node != "0" else np.zeros_like(time_s)
             window = time_s >= start
-            result["vce_max_v"] = max(float(np.max((voltage(c) - voltage(e))[window])) for _, (c, b, e, *_) in self.hbts)
-            result["vbc_max_v"] = max(float(np.max((voltage(b) - voltage(c))[window])) for _, (c, b, e, *_) in self.hbts)
+            result["vce_max_v"] = max(float(np.max((voltage(c) - voltage(e))[window])) for _, (c, b, e, *_), _ in self.hbts)
+            result["vbc_max_v"] = max(float(np.max((voltage(b) - voltage(c))[window])) for _, (c, b, e, *_), _ in self.hbts)
         print(f"  {frequency / 1e9:4.0f} GHz: IRR {result['irr_db']:6.2f} dB, amplitude {amplitude_db:+.3f} dB, "
               f"phase {phase_deg:+.3f} deg, swing {result['swing_mv']:.0f} mV, base {result['base_mv']:.0f} mV "
               f"({base_db:+.3f} dB, {base_phase:+.3f} deg)", flush=True)
         return result
+
+    def saturation_margin(self):
+        """Least |Vds| - |Vdsat| over the MOS that work in saturation (not switches, not diodes)."""
+        margins = {}
+        for name, (drain, gate, *_), model in self.mos:
+            if drain == gate or "mswitch" in name:
+                continue
+            device = f"@n.{name}.n{model}"
+            values = self.session.values(f"{device}[vds]", f"{device}[vdss]")
+            margins[name] = abs(values[f"{device}[vds]"]) - abs(values[f"{device}[vdss]"])
+        device = min(margins, key=margins.get)
+        return margins[device], device
 
     def run(self, band):
         self.drift = {}
@@ -155,21 +164,34 @@ class Chain:
 
         # trim by the tester procedure
         print(f"trim at {TRIM_VDD} V, {TRIM_TEMP:g} C", flush=True)
-        result = tester.trim(self.reading, THRESHOLD_V)
-        readings = result.readings
+        try:
+            result = tester.trim(self.reading, THRESHOLD_V)
+            code, readings, margin = result.code, result.readings, min(result.code, 31 - result.code)
+        except tester.OutOfRange as error:
+            # A die whose zero lies beyond the range fails at test; hold the nearer end to show the shortfall.
+            print(f"  trim failed: {error}", flush=True)
+            readings = error.readings
+            code, margin = min(readings, key=lambda key: abs(readings[key])), 0
         lsb_v = abs(readings[31] - readings[0]) / 31
-        figures = {"code": result.code, "code_margin": min(result.code, 31 - result.code),
+        figures = {"code": code, "code_margin": margin, "trimmed": int(margin > 0),
                    "pretrim_deg": abs(pretrim["phase_deg"]), "readings": len(readings),
                    "settle_lsb": max(abs(drift) for drift in self.drift.values()) / lsb_v}
 
         # band with the code held, at the corner's supply and temperature
-        self.set(code=result.code)
+        self.set(code=code)
         evaluations = {}
         conditions = (self.corner_vdd, self.corner_temp) if band else (TRIM_VDD, TRIM_TEMP)
-        print(f"code {result.code} held at {conditions[0]} V, {conditions[1]:g} C", flush=True)
+        print(f"code {code} held at {conditions[0]} V, {conditions[1]:g} C", flush=True)
         self.set(vdd=conditions[0], temp=conditions[1])
         for ghz in (BAND_GHZ if band else (33,)):
             evaluations[ghz] = self.evaluate(ghz * 1e9, headroom=band)
+
+        # MOS saturation margins at the corner's conditions, code held
+        if band:
+            self.session.analysis("op", self.temp)
+            margin_v, device = self.saturation_margin()
+            figures["vds_margin_min_v"] = margin_v
+            print(f"  least Vds - Vdsat: {1e3 * margin_v:.0f} mV at {device}", flush=True)
 
         # repeat the first bias point; a moved voltage means the mismatch draw changed
         self.set(vdd=TRIM_VDD, temp=TRIM_TEMP, code=BALANCED, frequency=33e9)
@@ -199,23 +221,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--mc", action="store_true", help="33 GHz at the trim conditions only, for mismatch samples")
     arguments = parser.parse_args()
-    started = time.process_time()
-    try:
-        folder, header, cells = (os.environ[name] for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-    except KeyError as missing:
-        raise SystemExit(f"{missing} is not set; run this through signoff sim") from None
-    chain = Chain(folder, header, cells)
-    try:
-        figures = chain.run(band=not arguments.mc)
-    except (SpiceError, tester.TrimError, measure.MeasureError) as error:
-        raise SystemExit(f"chain failed: {error}") from None
-    finally:
-        chain.session.close()
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = time.process_time() - started + children.ru_utime + children.ru_stime
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
+    return command.main("chain", Chain, lambda chain: chain.run(band=not arguments.mc),
+                        (SpiceError, tester.TrimError, measure.MeasureError))
 
 
 if __name__ == "__main__":

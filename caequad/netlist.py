@@ -39,7 +39,7 @@ def subcircuits(*texts):
 
 
 def devices(table, top, instance, nodes, pattern, path=""):
-    """(hierarchical name, top-level node names) of each device whose model matches pattern."""
+    """(hierarchical name, top-level node names, model) of each device whose model matches pattern."""
     ports, children = table[top.lower()]
     if len(ports) != len(nodes):
         raise ValueError(f"{instance} gives {len(nodes)} nodes to {top}, which has {len(ports)} ports")
@@ -49,7 +49,7 @@ def devices(table, top, instance, nodes, pattern, path=""):
         resolved = [mapping.get(node, "0" if node.lower() in ("0", "gnd") and node not in mapping else prefix + node)
                     for node in child_nodes]
         if pattern.match(model):
-            yield prefix + name, resolved
+            yield prefix + name, resolved, model
         elif model in table:
             yield from devices(table, model, name, resolved, pattern, prefix)
 

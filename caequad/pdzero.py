@@ -2,12 +2,10 @@
 
 import math
 import os
-import resource
 import sys
-import time
 from pathlib import Path
 
-from . import measure
+from . import command, measure
 from .spice import Session, SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -141,23 +139,7 @@ class Bench:
 
 
 def main():
-    started = time.process_time()
-    try:
-        folder, header, cells = (os.environ[name] for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-    except KeyError as missing:
-        raise SystemExit(f"{missing} is not set; run this through signoff sim") from None
-    bench = Bench(folder, header, cells)
-    try:
-        figures = bench.run()
-    except (SpiceError, measure.MeasureError) as error:
-        raise SystemExit(f"pdzero failed: {error}") from None
-    finally:
-        bench.session.close()
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = time.process_time() - started + children.ru_utime + children.ru_stime
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return command.main("pdzero", Bench, Bench.run, (SpiceError, measure.MeasureError))
 
 
 if __name__ == "__main__":

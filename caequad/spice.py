@@ -22,6 +22,15 @@ class Session:
 
     def __init__(self, deck, folder):
         self.folder = Path(folder)
+
+        # parse once in batch mode: in pipe mode a parameter error waits for an answer on stdin
+        check = self.folder / "parse_check.sp"
+        check.write_text(re.sub(r"(?mi)^\.end\s*$", ".control\nquit\n.endc\n.end", Path(deck).read_text()))
+        parsed = subprocess.run(["ngspice", "-b", str(check)], cwd=self.folder, stdin=subprocess.DEVNULL,
+                                capture_output=True, text=True, env=os.environ | {"OMP_NUM_THREADS": "1"})
+        if parsed.returncode != 0 or FATAL.search(parsed.stdout + parsed.stderr):
+            raise SpiceError(f"{Path(deck).name} does not parse: {(parsed.stdout + parsed.stderr).strip()[-400:]}")
+
         self.log = open(self.folder / "ngspice.log", "w")
         self.process = subprocess.Popen(["stdbuf", "-oL", "-eL", "ngspice", "-p", str(deck)], cwd=self.folder,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,

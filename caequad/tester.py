@@ -11,6 +11,14 @@ class TrimError(RuntimeError):
     pass
 
 
+class OutOfRange(TrimError):
+    """Both ends read the same sign, so the zero lies beyond the code range."""
+
+    def __init__(self, message, readings):
+        super().__init__(message)
+        self.readings = readings
+
+
 @dataclass
 class Trim:
     code: int
@@ -45,7 +53,7 @@ def trim(read, threshold):
     if abs(at_high - at_low) < threshold:
         raise TrimError(f"the ends differ by {abs(at_high - at_low):.3g}, under {threshold:.3g}: no LO or a dead detector")
     if at_low * at_high > 0:
-        raise TrimError(f"both ends read the same sign ({at_low:.3g}, {at_high:.3g}): the zero is out of range")
+        raise OutOfRange(f"both ends read the same sign ({at_low:.3g}, {at_high:.3g}): the zero is out of range", readings)
 
     # bisect on the sign
     while high - low > 1:

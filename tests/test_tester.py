@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from caequad.tester import MOST_READINGS, TrimError, trim
+from caequad.tester import MOST_READINGS, OutOfRange, TrimError, trim
 
 
 def linear(zero, slope=1.0):
@@ -57,9 +57,10 @@ def test_flat_curve_fails():
 
 
 def test_same_sign_ends_fail():
-    with pytest.raises(TrimError, match="same sign"):
+    with pytest.raises(OutOfRange, match="same sign") as low:
         trim(linear(-3.0, 0.01), threshold=0.05)
-    with pytest.raises(TrimError, match="same sign"):
+    assert low.value.readings == {0: pytest.approx(0.03), 31: pytest.approx(0.34)}
+    with pytest.raises(OutOfRange, match="same sign"):
         trim(linear(40.0, 0.01), threshold=0.05)
 
 

@@ -14,7 +14,55 @@ caequad is a Ka-band quadrature LO generator hard macro on IHP SG13G2. It turns 
 
 ## Results
 
-Every figure below is from the schematic (transistors and the kit's passives, with estimated wire loads, coils as lumped models with Q = 10). Nothing is drawn yet, so no figure comes from an extracted layout, and the Verilog-A model is not built yet. RESULTS_TABLE
+Every figure below is from the schematic (transistors and the kit's passives, with estimated wire loads, coils as lumped models with Q = 10). Nothing is drawn yet, so no figure comes from an extracted layout, and the Verilog-A model is not built yet.
+
+The figures come from one `signoff run signoff/caequad.toml` over the five corners of the limits file (typical, slow_cold, slow_hot, fast_hot, fast_cold) with 20 fixed-seed mismatch samples at typical; the bench named in each row made the figure.
+
+| Row | Limit | Result | Where | Bench | Status |
+|---|---|---|---|---|---|
+| IRR at 33 GHz after trim, typical (function_typ) | at least 34 dB | 40.0 dB | typical | chain | met |
+| IRR at 33 GHz after trim, every corner (function) | at least 34 dB | 39.7 to 45.7 dB | worst at fast_hot | chain | met |
+| IRR after trim, 28 to 38 GHz (irr_band) | at least 34 dB | 31.8 dB | slow_hot | chain | missed |
+| IRR after trim, mismatch run (irr_mismatch) | at least 32 dB | 32.0 to 57.9 dB for 16 samples; 4 samples cannot trim | typical, 20 seeds | mc | missed |
+| Amplitude imbalance after trim (amp_imbalance) | at most 0.25 dB | 0.44 dB (0.05 to 0.20 dB elsewhere) | slow_hot | chain | missed |
+| Detector zero (detector_zero) | at most 0.7 deg | 1.73 deg worst, sigma 0.90 deg | typical, 20 seeds | pdzero | missed |
+| Largest trim step (trim_step) | at most 0.35 deg | 0.319 deg | slow_cold | trim | met |
+| Code margin (trim_range) | at least 1 code | 11 codes | typical | chain | met |
+| Code margin, mismatch run (trim_range_mismatch) | at least 1 code | 4 of 20 samples out of range | typical, 20 seeds | mc | missed |
+| Swing at 38 GHz (swing) | at least 250 mV | 228 mV (313 to 391 mV elsewhere) | slow_hot | chain | missed |
+| Largest HBT Vce with swing (vce) | at most 1.5 V | 1.44 V | fast_cold | chain | met |
+| Noise floor estimate (noise_floor_est) | at most -146 dBc/Hz | -146.2 dBc/Hz | fast_cold | noise | met (estimate) |
+| Power with the LO at 33 GHz (power) | at most 50 mW | 48.1 mW | typical | chain | met |
+| TIA phase margin (tia_phase_margin) | at least 45 deg | 67.1 deg | slow_cold | tia | met |
+| Model against transistors (model_agreement) | at most 0.3 deg | not built | | model | open |
+| IRR over the band, stretch | at least 40 dB | 31.8 dB | slow_hot | chain | printed only |
+| Noise floor, stretch | at most -152 dBc/Hz | -146.2 dBc/Hz | fast_cold | noise | printed only |
+
+Pre-trim and review figures from the same run (schematic):
+
+| Figure | typical | slow_cold | slow_hot | fast_hot | fast_cold |
+|---|---|---|---|---|---|
+| trimmed code | 20 | 17 | 17 | 20 | 20 |
+| pre-trim phase error at 33 GHz, code 16 (deg) | 0.32 | 0.15 | 0.15 | 0.19 | 0.19 |
+| worst phase error over the band after trim (deg) | 0.87 | 0.21 | 0.43 | 0.75 | 1.35 |
+| worst amplitude error at the LO buffer bases (dB) | 0.61 | 0.68 | 0.72 | 0.62 | 0.79 |
+| least LO buffer base amplitude (mV peak differential) | 74 | 66 | 68 | 82 | 81 |
+| largest HBT Vbc with swing (V) | 0.25 | 0.25 | 0.24 | 0.25 | 0.30 |
+| reading's settling error (LSB) | 0.39 | 0.45 | 0.45 | 0.30 | 0.30 |
+| supply power (mW) | 48.1 | 43.9 | 44.8 | 52.4 | 51.7 |
+
+Trim runs at 27 C and 2.5 V at the corner's process, so the slow corners share one trim, as do the fast ones. Power is a row at typical only. The 20-sample runs at typical measured a pre-trim phase error (code 16, 33 GHz, at the outputs) of mean -0.11 degree and sigma 2.45 degrees (mc), and a detector zero of mean -0.09 degree and sigma 0.90 degree (pdzero). The pre-trim spread is mostly HBT area mismatch, and most of that is the mixer quad's own, which moves the phase of the LO output tanks. Both sigmas are far above the 0.8 and 0.2 degree that the plan assumed, which is why the mismatch rows are missed (see doc/failures.md).
+
+## Blocks
+
+| Block | Circuit | Current at typical |
+|---|---|---|
+| caequad_bias | sg13_hv_pmos mirror of the 100 uA reference into every block, and vcm (an HBT Vbe plus 0.6 V on rppd, about 1.38 V) for the PPF and the LO buffer bases | about 0.7 mA |
+| caequad_inbuf | cascode npn13G2 pair with 50 ohm rppd emitter degeneration, 100 ohm rppd termination, AC-coupled in and out, tank coil at the top level | about 6.0 mA |
+| caequad_ppf | two-stage RC-CR filter of rsil and cap_cmim (first stage fed RC-CR fashion, second stage staggered), four 5-bit banks; each bank unit is a 1.45 um cap_cmim in series with a 1.1 kohm rppd that an sg13_hv_nmos switch bridges, so a step turns the Q phase at nearly constant amplitude | none |
+| caequad_lobuf (x2) | pre-stage pair with rppd loads under a common-mode drop resistor, cascode output pair with a 350 ohm de-Q resistor across the coils; every HBT on an LO node is four instances | about 2.0 + 3.0 mA each |
+| caequad_pd | two Gilbert multipliers with swapped ports and summed collectors, four instances per device, quad drive delayed by 230 ohm to match the transconductor port | about 1.35 mA |
+| caequad_tia | matched sg13_hv_pmos sources feed the detector collectors; sg13_hv_pmos common-gate devices boosted by an NPN pair carry the difference into 1.5 kohm rppd loads | about 1.7 mA |
 
 ## Ports
 
@@ -70,8 +118,16 @@ You need the IHP SG13G2 PDK in `$PDK_ROOT/ihp-sg13g2`, ngspice 45, xschem, Pytho
 
 ## Open items
 
-`signoff/pending` lists every row not met and every part not built yet, with the best figure so far. CI prints it. OPEN_ITEMS
+`signoff/pending` lists every row not met and every part not built yet, with the best figure so far. CI prints it. Besides the missed rows above, the PPF core is not drawn yet, so no figure comes from an extracted layout and the chain bench does not yet read the extracted PPF. The Verilog-A model and its bench are not built. Of the three planted faults of the plan, the PPF fault (MSB of the Q banks built to the bit-3 count, tests/faults/ppf_msb_count.patch) is planted and caught by trim_step; the unswapped detector waits for a detector_zero row that passes, and the layout fault for the drawn PPF.
 
 ## CPU time
 
-CPU_TIME
+Every command bench prints `cpu_s`, and the decks print their run time (`rusage elapsed`) into their logs. On this 8-core machine one whole `signoff run signoff/caequad.toml` took 25.8 minutes of wall time and 201 CPU-minutes (ngspice on one thread per run).
+
+| Bench | CPU time per run |
+|---|---|
+| chain | 536 to 642 s per corner (typical fastest, fast_cold slowest) |
+| mc | about 490 s per sample |
+| pdzero | 39 to 55 s per sample |
+
+The chain's cost is the trim: 7 readings of 3.5 ns plus 8 evaluations of 1 ns, with the 124 switches of the banks making up most of each time step. On a 2-core machine the same run would take about 100 minutes, close to CI's limit. If that happens, the search moves to a secant search of 5 readings, as the plan allows.

@@ -25,6 +25,12 @@ Each failure met while building caequad, with its cause and the fix. Figures com
 - **Floating nodes.** The middle nodes of series MIM pairs had no DC path, the operating point was singular and ngspice fell back to a transient one. They are gone with single-MIM cells.
 - **Output redirection in a deck.** A `>` inside a `.control` let wrote a file named `0` and the monotonic flag read wrong. The deck uses gt, lt and or.
 - **Trim range far too small.** The first bank reached only -1.5 to +1.2 degrees, while the whole macro showed -1.9 degrees of systematic error at code 16 and a pre-trim sigma of about 2 degrees, so the first chain run could not trim (both ends of the code range read the same sign).
+- **A larger switched MIM gave no more range.** With a 2 um unit and a 16 um switch the range was still -1.76 to +1.23 degrees and the loss rose 4 dB, because the off bank's own capacitance loads the Q node. A pure capacitance trim over +-4.8 degrees also gives steps that vary 1.5 times or more, because it changes the node's magnitude rather than turning its phase. The unit is now a 1.45 um MIM in series with a 1.1 kohm rppd that the switch bridges, so switching a unit on adds capacitance and removes conductance at nearly constant amplitude. The steps vary 1.2 times, the Q amplitude moves 0.07 to 0.14 dB per degree, and the cell has three devices instead of six.
+- **LSB held below 0.30 degree.** The slow_cold steps run 1.27 times the typical mean (the switch resistance drops in the cold while rppd and MIM are high at wcs), so the 0.35 degree limit there caps the typical LSB at about 0.26 degree and the range at about -4.0 to +3.4 degrees.
+- **The bank costs loss.** The bypassed units raise the filter loss by 1.8 dB at typical, to about 13.6 dB.
+
+- **Input pair tail short of headroom after degeneration.** The 50 ohm emitter resistors left the tail 0.13 V over Vdsat at slow_cold. The mirror moved to L = 0.5 um, and the cascode and base bias were raised.
+- **Pre-stage tail short of headroom at 2 mA.** The series resistor to the mirror left 0.02 to 0.13 V over Vdsat. It was cut from 115 to 77 ohm.
 
 ## Detector and TIA
 
@@ -37,8 +43,9 @@ Each failure met while building caequad, with its cause and the fix. Figures com
 
 ## Whole macro
 
-- **Third harmonic turned into I/Q phase error.** The input buffer's third harmonic passes the PPF as a negative sequence, so the LO buffer bases carry 15 percent (I) and 9 percent (Q) of 3f, and the limiting buffers turn the difference into about 2.4 degrees of systematic phase error at typical, 33 GHz.
-- **Pre-trim spread dominated by HBT area mismatch.** Twelve seeds give about 2.1 degrees sigma at the outputs. Runs with one mismatch family at a time give about 0.25 degree for MOS and for the passives each, and about half of the HBT part comes from the capacitance on the LO output tanks, the mixer quad's included.
+- **Third harmonic turned into I/Q phase error.** The input buffer's third harmonic passes the PPF as a negative sequence, so the LO buffer bases carried 15 percent (I) and 9 percent (Q) of 3f, and the limiting buffers turned the difference into about 2.4 degrees of systematic phase error at typical, 33 GHz (-4.6 degrees at 28 GHz). A 50 ohm rppd in each emitter of the input pair, with the tail raised to 6 mA, keeps the pair near linear at 0 dBm. The bases now carry at most 2.7 percent of 3f at every corner, and the systematic error at code 16 is -0.2 to -0.3 degree over the band at typical.
+- **Swing and compression short at slow_hot.** The LO buffer compresses only about 1.6 times at slow_hot, 38 GHz, and the swing there is about 220 mV. Its HBTs run at 0.25 to 0.375 mA per minimum instance, where fT is only 110 to 170 GHz at slow_hot, and the interstage node is capacitance-limited. Another 0.5 mA per pre-stage gained 13 percent of swing. Open: more current or a third stage does not fit the 50 mW budget at typical (48.1 mW now).
+- **Pre-trim spread dominated by HBT area mismatch.** Twelve seeds give about 2.1 degrees sigma at the outputs. Runs with one mismatch family at a time give about 0.25 degree for MOS and for the passives each. Most of the HBT part is the mixer quad's own area mismatch on the LO output nodes (about 1.3 degrees with it removed, 0.3 degree with both the quad's and the LO buffers' removed). The phase moves as omega R dC with the output node resistance, so a lower de-Q resistor trades the spread for swing, which slow_hot already lacks. Open: the trim range (about -4 to +3.4 degrees) is below the 3.5 sigma that the plan asked for.
 - **Test sources that start at their peak.** Sources starting at their peak charge coupling capacitors away from the operating point and leave a drift of several nanoseconds. Bench sources start at their mean.
 - **A repeated operating point failed after a transient.** The transient's save list persists in a session, so the final operating point lacked its nodes. The benches save those nodes too.
 - **Breakpoints persist across resume.** A `stop when time > t` stays armed, so a resumed transient stopped at once. Continuing one transient across trim readings was dropped, because a reading still needs about 3 ns for the TIA to settle after a code change.
