@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import command, measure, netlist, tester
-from .spice import Session, SpiceError
+from .spice import Simulator, SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
 BAND_GHZ = (28, 30, 32, 33, 34, 36, 38)
@@ -76,7 +76,7 @@ class Chain:
         self.mos = list(netlist.devices(table, "caequad", "xdut", top, netlist.MOS))
         if len(self.hbts) < 20:
             raise SystemExit(f"only {len(self.hbts)} HBTs found in the macro")
-        self.session = Session(deck, self.folder)
+        self.spice = Simulator(deck, self.folder)
         self.vdd, self.temp, self.code, self.frequency = TRIM_VDD, TRIM_TEMP, BALANCED, 33e9
 
     def set(self, vdd=None, temp=None, code=None, frequency=None):
@@ -84,20 +84,20 @@ class Chain:
         self.temp = self.temp if temp is None else temp
         self.code = self.code if code is None else code
         self.frequency = self.frequency if frequency is None else frequency
-        self.session.alter(vsup=self.vdd, flo=f"{self.frequency:.6g}", **bits(self.code))
+        self.spice.alter(vsup=self.vdd, flo=f"{self.frequency:.6g}", **bits(self.code))
 
     def operating_point(self):
-        self.session.analysis("op", self.temp)
-        return self.session.values(*OP_NODES)
+        self.spice.analysis("op", self.temp)
+        return self.spice.values(*OP_NODES)
 
     def transient(self, stop_ns):
-        self.session.analysis(f"tran 0.5p {stop_ns}n 0 {STEP}", self.temp)
+        self.spice.analysis(f"tran 0.5p {stop_ns}n 0 {STEP}", self.temp)
 
     def reading(self, code):
         """Detector voltage at one code: pd_p - pd_n over whole periods after 3 ns."""
         self.set(code=code)
         self.transient(READING_NS[1])
-        time_s, waves = self.session.vectors("v(pd_p)", "v(pd_n)")
+        time_s, waves = self.spice.vectors("v(pd_p)", "v(pd_n)")
         difference = waves["v(pd_p)"] - waves["v(pd_n)"]
         value = measure.mean(time_s, difference, self.frequency, READING_NS[0] * 1e-9)
         early = measure.mean(time_s[time_s <= READING_NS[0] * 1e-9], difference[time_s <= READING_NS[0] * 1e-9],
@@ -113,7 +113,7 @@ class Chain:
         names = ["v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)", "v(xdut.ppf_i_p)", "v(xdut.ppf_i_n)",
                  "v(xdut.ppf_q_p)", "v(xdut.ppf_q_n)", "i(vcc)"]
         nodes = sorted({node for _, terminals, _ in self.hbts for node in terminals[:3] if node != "0"}) if headroom else []
-        time_s, waves = self.session.vectors(*names, *(f"v({node})" for node in nodes))
+        time_s, waves = self.spice.vectors(*names, *(f"v({node})" for node in nodes))
         start = EVALUATION_NS[0] * 1e-9
 
         def differential(positive, negative):
@@ -145,7 +145,7 @@ class Chain:
             if drain == gate or "mswitch" in name:
                 continue
             device = f"@n.{name}.n{model}"
-            values = self.session.values(f"{device}[vds]", f"{device}[vdss]")
+            values = self.spice.values(f"{device}[vds]", f"{device}[vdss]")
             margins[name] = abs(values[f"{device}[vds]"]) - abs(values[f"{device}[vdss]"])
         device = min(margins, key=margins.get)
         return margins[device], device
@@ -188,7 +188,7 @@ class Chain:
 
         # MOS saturation margins at the corner's conditions, code held
         if band:
-            self.session.analysis("op", self.temp)
+            self.spice.analysis("op", self.temp)
             margin_v, device = self.saturation_margin()
             figures["vds_margin_min_v"] = margin_v
             print(f"  least Vds - Vdsat: {1e3 * margin_v:.0f} mV at {device}", flush=True)

@@ -18,7 +18,7 @@ def main(name, build, measure, errors):
     except errors as error:
         raise SystemExit(f"{name} failed: {error}") from None
     finally:
-        bench.session.close()
+        bench.spice.close()
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = time.process_time() - started + children.ru_utime + children.ru_stime
     for figure, value in figures.items():

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from . import command, measure
-from .spice import Session, SpiceError
+from .spice import Simulator, SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
 FREQUENCY = 33e9
@@ -78,18 +78,18 @@ class Bench:
         deck = self.folder / "pdzero.sp"
         deck.write_text(DECK.format(header=header, cells=cells, root=ROOT, vsup=self.vdd,
                                     frequency=f"{FREQUENCY:.6g}", amplitude=SOURCE_V))
-        self.session = Session(deck, self.folder)
+        self.spice = Simulator(deck, self.folder)
 
     def operating_point(self):
-        self.session.analysis("op", self.temp)
-        return self.session.values(*OP_NODES)
+        self.spice.analysis("op", self.temp)
+        return self.spice.values(*OP_NODES)
 
     def point(self, offset):
         """Reading, its drift and the phase at the detector pins for one source offset."""
-        self.session.alter(offset=offset)
-        self.session.command("save " + " ".join(SAVED))
-        self.session.analysis(f"tran 0.5p {STOP_NS}n 0 0.5p", self.temp)
-        time_s, waves = self.session.vectors(*SAVED)
+        self.spice.alter(offset=offset)
+        self.spice.command("save " + " ".join(SAVED))
+        self.spice.analysis(f"tran 0.5p {STOP_NS}n 0 0.5p", self.temp)
+        time_s, waves = self.spice.vectors(*SAVED)
 
         # average the reading over whole periods, and the half nanosecond before it
         difference = waves["v(pd_p)"] - waves["v(pd_n)"]

@@ -1,4 +1,4 @@
-"""ngspice session in pipe mode"""
+"""ngspice in pipe mode"""
 
 import os
 import re
@@ -17,7 +17,7 @@ class SpiceError(RuntimeError):
     pass
 
 
-class Session:
+class Simulator:
     """One ngspice process, so that every analysis sees the same mismatch draw."""
 
     def __init__(self, deck, folder):

@@ -100,7 +100,7 @@ You need the IHP SG13G2 PDK in `$PDK_ROOT/ihp-sg13g2`, ngspice 45, xschem, Pytho
 | xschem/ | leaf cells: caequad_bias, caequad_inbuf, caequad_ppf, caequad_lobuf, caequad_pd, caequad_tia |
 | spice/ | the hand-written top level (caequad) and the coil model |
 | benches/ | plain ngspice decks (trim, noise, tia) and the bench loads (mixer quad) |
-| caequad/ | tester procedure, LO measurements, ngspice session, and the command benches chain, mc (chain --mc) and pdzero |
+| caequad/ | tester procedure, LO measurements, the ngspice pipe-mode driver, and the command benches chain, mc (chain --mc) and pdzero |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests of the tester procedure and the measurements |
 | doc/ | design review table and design failures |

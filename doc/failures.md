@@ -47,5 +47,5 @@ Each failure met while building caequad, with its cause and the fix. Figures com
 - **Swing and compression short at slow_hot.** The LO buffer compresses only about 1.6 times at slow_hot, 38 GHz, and the swing there is about 220 mV. Its HBTs run at 0.25 to 0.375 mA per minimum instance, where fT is only 110 to 170 GHz at slow_hot, and the interstage node is capacitance-limited. Another 0.5 mA per pre-stage gained 13 percent of swing. Open: more current or a third stage does not fit the 50 mW budget at typical (48.1 mW now).
 - **Pre-trim spread dominated by HBT area mismatch.** Twelve seeds give about 2.1 degrees sigma at the outputs. Runs with one mismatch family at a time give about 0.25 degree for MOS and for the passives each. Most of the HBT part is the mixer quad's own area mismatch on the LO output nodes (about 1.3 degrees with it removed, 0.3 degree with both the quad's and the LO buffers' removed). The phase moves as omega R dC with the output node resistance, so a lower de-Q resistor trades the spread for swing, which slow_hot already lacks. Open: the trim range (about -4 to +3.4 degrees) is below the 3.5 sigma that the plan asked for.
 - **Test sources that start at their peak.** Sources starting at their peak charge coupling capacitors away from the operating point and leave a drift of several nanoseconds. Bench sources start at their mean.
-- **A repeated operating point failed after a transient.** The transient's save list persists in a session, so the final operating point lacked its nodes. The benches save those nodes too.
+- **A repeated operating point failed after a transient.** The transient's save list persists in one ngspice process, so the final operating point lacked its nodes. The benches save those nodes too.
 - **Breakpoints persist across resume.** A `stop when time > t` stays armed, so a resumed transient stopped at once. Continuing one transient across trim readings was dropped, because a reading still needs about 3 ns for the TIA to settle after a code change.
