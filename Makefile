@@ -3,7 +3,7 @@
 CELLS := caequad_bias caequad_inbuf caequad_ppf caequad_lobuf caequad_pd caequad_tia
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
-CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 export PDK ?= ihp-sg13g2
