@@ -83,7 +83,5 @@ end
 print floor_est_dbc_hz floor_i_dbc_hz floor_q_dbc_hz floor_upstream_i_dbc_hz floor_upstream_q_dbc_hz
 print floor_lobuf_i_dbc_hz floor_lobuf_q_dbc_hz small_signal_gain
 
-* run time of this deck, single-threaded
-rusage elapsed
 .endc
 .end

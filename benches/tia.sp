@@ -84,7 +84,5 @@ echo "ugf_mhz = $&ugf_mhz"
 echo "zt_kohm = $&zt_kohm"
 echo "pole_mhz = $&pole_mhz"
 
-* run time of this deck, single-threaded
-rusage elapsed
 .endc
 .end

@@ -82,7 +82,5 @@ let base_offset_v = $offset
 print step_max_deg step_min_deg monotonic range_low_deg range_high_deg balance16_deg
 print q_amp_db_per_deg ppf_loss_db vcm_v base_offset_v
 
-* run time of this deck, single-threaded
-rusage elapsed
 .endc
 .end

@@ -16,19 +16,19 @@ caequad is a Ka-band quadrature LO generator hard macro on IHP SG13G2. It turns 
 
 Every figure below is from the schematic (transistors and the kit's passives, with estimated wire loads, coils as lumped models with Q = 10). Nothing is drawn yet, so no figure comes from an extracted layout, and the Verilog-A model is not built yet.
 
-The figures come from one `signoff run signoff/caequad.toml` over the five corners of the limits file (typical, slow_cold, slow_hot, fast_hot, fast_cold) with 20 fixed-seed mismatch samples at typical; the bench named in each row made the figure.
+The figures come from the `signoff run signoff/caequad.toml` that CI makes, over the five corners of the limits file (typical, slow_cold, slow_hot, fast_hot, fast_cold) with 20 fixed-seed mismatch samples at typical; the bench named in each row made the figure.
 
 | Row | Limit | Result | Where | Bench | Status |
 |---|---|---|---|---|---|
 | IRR at 33 GHz after trim, typical (function_typ) | at least 34 dB | 40.0 dB | typical | chain | met |
 | IRR at 33 GHz after trim, every corner (function) | at least 34 dB | 39.7 to 45.7 dB | worst at fast_hot | chain | met |
 | IRR after trim, 28 to 38 GHz (irr_band) | at least 34 dB | 31.8 dB | slow_hot | chain | missed |
-| IRR after trim, mismatch run (irr_mismatch) | at least 32 dB | 32.0 to 57.9 dB for 16 samples; 4 samples cannot trim | typical, 20 seeds | mc | missed |
+| IRR after trim, mismatch run (irr_mismatch) | at least 32 dB | 31.95 dB worst (sample 20); samples 5, 6, 10 and 18 fail trim and read 33.2 to 43.7 dB at the nearer end code | typical, 20 seeds | mc | missed |
 | Amplitude imbalance after trim (amp_imbalance) | at most 0.25 dB | 0.44 dB (0.05 to 0.20 dB elsewhere) | slow_hot | chain | missed |
 | Detector zero (detector_zero) | at most 0.7 deg | 1.73 deg worst, sigma 0.90 deg | typical, 20 seeds | pdzero | missed |
 | Largest trim step (trim_step) | at most 0.35 deg | 0.319 deg | slow_cold | trim | met |
 | Code margin (trim_range) | at least 1 code | 11 codes | typical | chain | met |
-| Code margin, mismatch run (trim_range_mismatch) | at least 1 code | 4 of 20 samples out of range | typical, 20 seeds | mc | missed |
+| Code margin, mismatch run (trim_range_mismatch) | at least 1 code | 0 codes for 4 of 20 samples (3 to 15 for the rest) | typical, 20 seeds | mc | missed |
 | Swing at 38 GHz (swing) | at least 250 mV | 228 mV (313 to 391 mV elsewhere) | slow_hot | chain | missed |
 | Largest HBT Vce with swing (vce) | at most 1.5 V | 1.44 V | fast_cold | chain | met |
 | Noise floor estimate (noise_floor_est) | at most -146 dBc/Hz | -146.2 dBc/Hz | fast_cold | noise | met (estimate) |
@@ -49,6 +49,7 @@ Pre-trim and review figures from the same run (schematic):
 | least LO buffer base amplitude (mV peak differential) | 74 | 66 | 68 | 82 | 81 |
 | largest HBT Vbc with swing (V) | 0.25 | 0.25 | 0.24 | 0.25 | 0.30 |
 | reading's settling error (LSB) | 0.39 | 0.45 | 0.45 | 0.30 | 0.30 |
+| least MOS Vds - Vdsat at the corner's conditions (mV) | 124 | 181 | 103 | 71 | 139 |
 | supply power (mW) | 48.1 | 43.9 | 44.8 | 52.4 | 51.7 |
 
 Trim runs at 27 C and 2.5 V at the corner's process, so the slow corners share one trim, as do the fast ones. Power is a row at typical only. The 20-sample runs at typical measured a pre-trim phase error (code 16, 33 GHz, at the outputs) of mean -0.11 degree and sigma 2.45 degrees (mc), and a detector zero of mean -0.09 degree and sigma 0.90 degree (pdzero). The pre-trim spread is mostly HBT area mismatch, and most of that is the mixer quad's own, which moves the phase of the LO output tanks. Both sigmas are far above the 0.8 and 0.2 degree that the plan assumed, which is why the mismatch rows are missed (see doc/failures.md).
@@ -122,12 +123,12 @@ You need the IHP SG13G2 PDK in `$PDK_ROOT/ihp-sg13g2`, ngspice 45, xschem, Pytho
 
 ## CPU time
 
-Every command bench prints `cpu_s`, and the decks print their run time (`rusage elapsed`) into their logs. On this 8-core machine one whole `signoff run signoff/caequad.toml` took 25.8 minutes of wall time and 201 CPU-minutes (ngspice on one thread per run).
+Every command bench prints `cpu_s`; the three decks (trim, noise, tia) take under two minutes each and print no CPU time. On this 8-core machine the whole of CI (`.ci/run` in a fresh clone, with the fault rerun) took 29.0 minutes of wall time and 218 CPU-minutes, with ngspice on one thread per run.
 
 | Bench | CPU time per run |
 |---|---|
-| chain | 536 to 642 s per corner (typical fastest, fast_cold slowest) |
-| mc | about 490 s per sample |
+| chain | 562 to 715 s per corner |
+| mc | 147 to 542 s per sample, 418 s on average (a sample that fails trim stops after two readings) |
 | pdzero | 39 to 55 s per sample |
 
 The chain's cost is the trim: 7 readings of 3.5 ns plus 8 evaluations of 1 ns, with the 124 switches of the banks making up most of each time step. On a 2-core machine the same run would take about 100 minutes, close to CI's limit. If that happens, the search moves to a secant search of 5 readings, as the plan allows.
