@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 export PDK ?= ihp-sg13g2
 
-.PHONY: all netlists run test unit signoff clean
+.PHONY: all deps netlists run test unit signoff clean
 
 all: netlists
 
@@ -22,16 +22,24 @@ build/xschem/%.spice: xschem/%.sch
 	@rm -f $(@D)/$*.raw.spice
 	@tail -n 1 $@ | grep -qx '.ends' || { echo "netlist of $* is cut off"; rm -f $@; exit 1; }
 
-run: netlists
+# check the tools and install the Python packages the project imports
+deps:
+	@for tool in ngspice xschem signoff stdbuf; do \
+		command -v $$tool >/dev/null || { echo "missing tool: $$tool (see the README, section Using it)"; exit 1; }; \
+	done
+	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || \
+		$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore numpy scipy pytest
+
+run: deps netlists
 	signoff sim signoff/caequad.toml chain --corner typical
 
-unit:
+unit: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: deps netlists
 	@set -e; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config; done
 
-test: netlists unit signoff
+test: deps netlists unit signoff
 
 clean:
 	rm -rf build
