@@ -1,6 +1,7 @@
 """Trim search against the detector voltage"""
 
 import math
+import numbers
 from dataclasses import dataclass, field
 
 CODES = 32
@@ -26,9 +27,15 @@ class Trim:
 
 
 def _checked(code, value):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise TrimError(f"the reading at code {code} is {value!r}, not a finite number")
-    return float(value)
+    # numpy scalars of every width register as numbers.Real; bool does too, but is no reading
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise TrimError(f"the reading at code {code} is {value!r}, not a number")
+    value = float(value)
+    if math.isnan(value):
+        raise TrimError(f"the reading at code {code} is NaN")
+    if math.isinf(value):
+        raise TrimError(f"the reading at code {code} is infinite ({value})")
+    return value
 
 
 def trim(read, threshold):

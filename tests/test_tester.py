@@ -2,6 +2,7 @@
 
 import math
 
+import numpy as np
 import pytest
 
 from caequad.tester import MOST_READINGS, OutOfRange, TrimError, trim
@@ -38,11 +39,20 @@ def test_unequal_neighbours_in_both_orders(order):
     assert trim(read, threshold=0.05).code == expected
 
 
-@pytest.mark.parametrize("garbled", [math.nan, math.inf, None, "0.01", True])
-def test_garbled_reading_fails(garbled):
+@pytest.mark.parametrize("width", [np.float16, np.float32, np.float64, np.longdouble, np.int16, np.int64])
+def test_numpy_scalar_readings(width):
+    result = trim(lambda code: width(round(12 * (code - 7.2))), threshold=0.05)
+    assert result.code == 7
+
+
+@pytest.mark.parametrize("garbled, message", [(math.nan, "NaN"), (np.float32("nan"), "NaN"), (math.inf, "infinite"),
+                                              (-np.float64("inf"), "infinite"), (None, "not a number"),
+                                              ("0.01", "not a number"), (True, "not a number"),
+                                              (np.bool_(True), "not a number"), (1 + 0j, "not a number")])
+def test_garbled_reading_fails(garbled, message):
     def read(code):
         return garbled if code == 15 else 0.01 * (code - 12.5)
-    with pytest.raises(TrimError):
+    with pytest.raises(TrimError, match=message):
         trim(read, threshold=0.05)
 
 
