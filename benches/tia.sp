@@ -36,8 +36,10 @@ set rsense = "$&rsense"
 echo "sense resistor $rsense ohm"
 
 * loop gain of each side, keep the smaller margin
+* A failed meas leaves the vector as it was, so each one is cleared first and checked after.
 set pm_worst = 360
 set ugf_worst = 0
+set missing = 0
 foreach side p n
   alter ij$side acmag=1
   ac dec 50 1meg 50g
@@ -55,14 +57,24 @@ foreach side p n
   let loop = (tv*ti - 1)/(tv + ti + 2)
   let magnitude = mag(loop)
   let phase = 180/pi*cph(loop)
+  let gain_dc = 0
+  let ugf = 0
+  let phase_u = 1000
   meas ac gain_dc find magnitude at=1meg
   meas ac ugf when magnitude=1 fall=1
-  meas ac phase_u find phase at=$&ugf
-  let margin = 180 + phase_u
-  echo "side $side: low-frequency loop gain $&gain_dc, unity gain at $&ugf Hz, margin $&margin deg"
-  if margin < $pm_worst
-    set pm_worst = "$&margin"
-    set ugf_worst = "$&ugf"
+  if ugf > 0
+    meas ac phase_u find phase at=$&ugf
+  end
+  if gain_dc <= 1 or ugf <= 0 or phase_u > 360
+    echo "Error: side $side has no unity-gain crossing or no phase there"
+    set missing = 1
+  else
+    let margin = 180 + phase_u
+    echo "side $side: low-frequency loop gain $&gain_dc, unity gain at $&ugf Hz, margin $&margin deg"
+    if margin < $pm_worst
+      set pm_worst = "$&margin"
+      set ugf_worst = "$&ugf"
+    end
   end
 end
 
@@ -72,17 +84,30 @@ alter izn acmag=0.5
 alter izn acphase=180
 ac dec 50 1meg 50g
 let zt = mag(v(pd_p) - v(pd_n))
+let zt_dc = 0
+let pole = 0
 meas ac zt_dc find zt at=1meg
 let zt_corner = zt_dc/sqrt(2)
-meas ac pole when zt=$&zt_corner fall=1
+if zt_dc > 0
+  meas ac pole when zt=$&zt_corner fall=1
+end
+if zt_dc <= 0 or pole <= 0
+  echo "Error: no transimpedance or no output pole found"
+  set missing = 1
+end
 
-let ugf_mhz = $ugf_worst/1e6
-let zt_kohm = zt_dc/1e3
-let pole_mhz = pole/1e6
-echo "pm_deg = $pm_worst"
-echo "ugf_mhz = $&ugf_mhz"
-echo "zt_kohm = $&zt_kohm"
-echo "pole_mhz = $&pole_mhz"
+* print the figures only when every measure found its point
+if $missing = 0
+  let ugf_mhz = $ugf_worst/1e6
+  let zt_kohm = zt_dc/1e3
+  let pole_mhz = pole/1e6
+  echo "pm_deg = $pm_worst"
+  echo "ugf_mhz = $&ugf_mhz"
+  echo "zt_kohm = $&zt_kohm"
+  echo "pole_mhz = $&pole_mhz"
+else
+  echo "Error: a measure found no point, so no figure is printed"
+end
 
 .endc
 .end
