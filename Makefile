@@ -18,9 +18,12 @@ netlists: $(NETLISTS)
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) -N $*.raw.spice $<
-	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $(@D)/$*.raw.spice > $@
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' -e '/^$$/d' $(@D)/$*.raw.spice > $@
 	@rm -f $(@D)/$*.raw.spice
 	@tail -n 1 $@ | grep -qx '.ends' || { echo "netlist of $* is cut off"; rm -f $@; exit 1; }
+
+# the PPF netlist carries its trim unit
+build/xschem/caequad_ppf.spice: xschem/caequad_ppf_unit.sch xschem/caequad_ppf_unit.sym
 
 # check the tools and install the Python packages the project imports
 deps:
