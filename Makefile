@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 export PDK ?= ihp-sg13g2
 
-.PHONY: all deps netlists run test unit signoff clean
+.PHONY: all deps netlists layout run test unit signoff clean
 
 all: netlists
 
@@ -25,6 +25,16 @@ build/xschem/%.spice: xschem/%.sch
 # the PPF netlist carries its trim unit
 build/xschem/caequad_ppf.spice: xschem/caequad_ppf_unit.sch xschem/caequad_ppf_unit.sym
 
+# PPF core layout: Magic places the kit's PCells and draws the wiring
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/caequad_ppf.gds
+
+build/layout/caequad_ppf.gds: layout/caequad_ppf.tcl layout/devices.py
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/caequad_ppf.tcl $(@D) < /dev/null
+	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
+
 # check the tools and install the Python packages the project imports
 deps:
 	@for tool in ngspice xschem signoff stdbuf; do \
@@ -39,7 +49,7 @@ run: deps netlists
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps netlists
+signoff: deps netlists layout
 	@set -e; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config; done
 
 test: deps netlists unit signoff

@@ -102,32 +102,20 @@ C {lab_wire.sym} 280 570 0 0 {name=l8 sig_type=std_logic lab=i_p}
 C {lab_wire.sym} 680 570 0 0 {name=l9 sig_type=std_logic lab=q_n}
 C {lab_wire.sym} 1080 570 0 0 {name=l10 sig_type=std_logic lab=i_n}
 C {lab_wire.sym} 1480 570 0 0 {name=l11 sig_type=std_logic lab=q_p}
-T {output bias and wiring} 1800 620 0 0 0.3 0.3 {}
-T {rppd 2.4 kohm, above 2 kohm at bcs, and the estimated wire load} 1800 660 0 0 0.15 0.15 {}
+T {output bias} 1800 620 0 0 0.3 0.3 {}
+T {rppd 2.4 kohm, above 2 kohm at bcs} 1800 660 0 0 0.15 0.15 {}
 N 200 570 200 640 {lab=i_p}
-N 360 570 360 640 {lab=i_p}
 N 600 570 600 640 {lab=q_n}
-N 760 570 760 640 {lab=q_n}
 N 1000 570 1000 640 {lab=i_n}
-N 1160 570 1160 640 {lab=i_n}
 N 1400 570 1400 640 {lab=q_p}
-N 1560 570 1560 640 {lab=q_p}
 C {sg13g2_pr/rppd.sym} 200 670 0 0 {name=Rbias_i_p w=0.500e-6 l=4.450e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {capa.sym} 360 670 0 0 {name=Cwire_i_p m=1 value=4f footprint=1206 device="wire"}
 C {sg13g2_pr/rppd.sym} 600 670 0 0 {name=Rbias_q_n w=0.500e-6 l=4.450e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {capa.sym} 760 670 0 0 {name=Cwire_q_n m=1 value=4f footprint=1206 device="wire"}
 C {sg13g2_pr/rppd.sym} 1000 670 0 0 {name=Rbias_i_n w=0.500e-6 l=4.450e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {capa.sym} 1160 670 0 0 {name=Cwire_i_n m=1 value=4f footprint=1206 device="wire"}
 C {sg13g2_pr/rppd.sym} 1400 670 0 0 {name=Rbias_q_p w=0.500e-6 l=4.450e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {capa.sym} 1560 670 0 0 {name=Cwire_q_p m=1 value=4f footprint=1206 device="wire"}
 C {lab_pin.sym} 200 700 0 0 {name=l12 lab=vcm}
-C {lab_pin.sym} 360 700 0 0 {name=l13 lab=gnd}
 C {lab_pin.sym} 600 700 0 0 {name=l14 lab=vcm}
-C {lab_pin.sym} 760 700 0 0 {name=l15 lab=gnd}
 C {lab_pin.sym} 1000 700 0 0 {name=l16 lab=vcm}
-C {lab_pin.sym} 1160 700 0 0 {name=l17 lab=gnd}
 C {lab_pin.sym} 1400 700 0 0 {name=l18 lab=vcm}
-C {lab_pin.sym} 1560 700 0 0 {name=l19 lab=gnd}
 N 1900 -40 1900 70 {lab=vcm}
 C {sg13g2_pr/cap_cmim.sym} 1900 100 0 0 {name=Cdecouple model=cap_cmim w=45.00e-6 l=45.00e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 130 0 0 {name=l20 lab=gnd}

@@ -1,0 +1,279 @@
+# caequad PPF core
+
+# unit and filter sizes (um)
+set unit_cap 1.45
+set unit_res_w 0.5
+set unit_res_l 1.89
+set switch_w 4
+set switch_l 0.45
+set pitch_x 4.4
+set pitch_y 9.6
+set first_cap 7.44
+set second_cap 5.26
+set first_res_l 11.805
+set second_res_l 10.345
+set bias_res_l 4.45
+
+# one quarter of the 45 um decoupling MIM in each quadrant
+set decouple_w 44
+set decouple_l 11.5
+
+set root [pwd]
+set out_dir [file normalize [lindex $argv end]]
+file mkdir $out_dir
+cd $out_dir
+set devices caequad_ppf_devices.gds
+
+# generate the kit PCells
+exec $env(PYTHON_EXE) $root/layout/devices.py $devices \
+    cap_unit=cmim:w=${unit_cap}u,l=${unit_cap}u \
+    res_unit=rppd:w=${unit_res_w}u,l=${unit_res_l}u,b=0 \
+    switch=nmosHV:w=${switch_w}u,l=${switch_l}u,ng=2 \
+    tap=ptap1:w=0.78u,l=0.78u \
+    cap_first=cmim:w=${first_cap}u,l=${first_cap}u \
+    cap_second=cmim:w=${second_cap}u,l=${second_cap}u \
+    cap_decouple=cmim:w=${decouple_w}u,l=${decouple_l}u \
+    res_first=rsil:w=1u,l=${first_res_l}u \
+    res_second=rsil:w=1u,l=${second_res_l}u \
+    res_bias=rppd:w=0.5u,l=${bias_res_l}u,b=0 >@ stdout
+
+gds readonly true
+gds read $devices
+
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc place {cell x y {orient 0}} {
+    box 0 0 0 0
+    if {$orient eq "0"} {
+        getcell $cell child 0 0 parent ${x}um ${y}um
+    } else {
+        getcell $cell $orient child 0 0 parent ${x}um ${y}um
+    }
+}
+
+proc stack {x1 y1 x2 y2 layers} {
+    foreach layer $layers {
+        rect $layer $x1 $y1 $x2 $y2
+    }
+}
+
+# trim unit: switch, rppd across it, MIM above
+load ppf_unit -silent
+place switch 0 0
+place res_unit 2.9 0
+place cap_unit 1.0 3.2
+place tap 2.0 -2.1
+
+# join the gate fingers below the channel
+rect poly 0.34 -0.48 1.62 -0.18
+rect pc 0.83 -0.48 1.13 -0.18
+rect m1 0.83 -1.0 1.13 -0.18
+rect via1 0.83 -1.0 1.13 -0.7
+rect m2 0.83 -4.0 1.13 -0.7
+
+# sources and rppd foot to the ground rail
+rect m1 0.07 -1.9 0.23 0
+rect m1 1.73 -1.9 1.89 0
+rect m1 2.92 -1.9 3.38 -0.13
+
+# drain, rppd head and the MIM bottom plate
+rect m1 0.9 2.0 1.06 2.6
+rect m1 0.9 2.2 3.38 2.6
+stack 2.1 2.2 2.5 2.6 {via1 via2 via3 via4}
+rect m5 2.1 2.2 2.5 2.8
+save ppf_unit
+
+# bank: four rows of eight slots
+set tracks {{-2.6 -2.2} {-3.3 -2.9} {-4.0 -3.6}}
+set rows {
+    {4 4 4 4 4 4 4 4}
+    {3 3 3 3 3 3 3 3}
+    {4 4 4 4 4 4 4 4}
+    {2 2 2 2 1 1 0 -}
+}
+set track_of {4 0 3 0 2 0 1 1 0 2}
+set spine_x {0 -4.2 1 -3.4 2 -2.6 3 -1.8 4 -1.0}
+set top [expr {3.0 + $unit_cap + 0.4 < 4.64 ? 4.64 : 3.0 + $unit_cap + 0.4}]
+load ppf_bank -silent
+set width [expr {8 * $pitch_x}]
+set row 0
+foreach bits $rows {
+    set y0 [expr {$row * $pitch_y}]
+    set used {}
+    set column 0
+    foreach bit $bits {
+        set x0 [expr {$column * $pitch_x}]
+        if {$bit ne "-"} {
+            place ppf_unit $x0 $y0
+            set track [dict get $track_of $bit]
+            lassign [lindex $tracks $track] low high
+            rect via2 [expr {$x0 + 0.83}] [expr {$y0 + $low}] [expr {$x0 + 1.13}] [expr {$y0 + $high}]
+            dict set used $track $bit
+        }
+        incr column
+    }
+
+    # ground rail, MIM top plates and code tracks of the row
+    rect m1 -4.6 [expr {$y0 - 1.9}] [expr {$width + 0.8}] [expr {$y0 - 1.5}]
+    rect m6 -0.3 [expr {$y0 + 3.0}] [expr {$width + 4.0}] [expr {$y0 + $top}]
+    dict for {track bit} $used {
+        lassign [lindex $tracks $track] low high
+        rect m3 -4.6 [expr {$y0 + $low}] [expr {$width - 2.6}] [expr {$y0 + $high}]
+        set x [dict get $spine_x $bit]
+        rect via3 $x [expr {$y0 + $low}] [expr {$x + 0.4}] [expr {$y0 + $high}]
+    }
+    incr row
+}
+
+# code spines, ground spine and the phase spine
+set height [expr {3 * $pitch_y + $top}]
+foreach {bit x} $spine_x {
+    rect m4 $x -4.0 [expr {$x + 0.4}] [expr {$height - 1.0}]
+}
+rect m1 [expr {$width + 0.2}] -1.9 [expr {$width + 0.8}] [expr {3 * $pitch_y - 1.5}]
+rect m6 [expr {$width + 2.0}] 3.0 [expr {$width + 4.0}] $height
+save ppf_bank
+
+# quadrant: bank, filter slice, its quarter of the decoupling MIM
+# Drawn as the upper left quadrant, with the centre of the core at the origin.
+set bank_x -40.2
+set bank_y 26.0
+load ppf_quadrant -silent
+place ppf_bank $bank_x $bank_y
+
+# filter devices
+place cap_second -12.0 8.0
+place res_second -15.0 8.0
+place res_bias -17.5 8.0
+place cap_first -29.0 8.0
+place res_first -33.0 6.6
+place cap_decouple -45.2 62.6
+
+# output: rsil, rppd and MIM bottom plate up to the bank's top plate spine
+rect m1 -14.98 6.3 -14.02 7.93
+rect m1 -17.48 6.3 -17.02 7.87
+rect m1 -17.48 6.3 -6.5 6.9
+stack -6.9 6.4 -6.5 6.8 {via1 via2 via3 via4}
+rect m5 -7.0 6.2 -1.0 7.6
+rect via5 -2.6 6.4 -1.4 7.2
+rect m6 -3.0 5.6 -1.0 [expr {$bank_y + 3.0}]
+
+# first stage node: both rsil and the first MIM bottom plate, down to the link box
+rect m1 -32.98 18.3 -4.6 18.8
+stack -21.5 18.35 -21.1 18.75 {via1 via2 via3 via4}
+rect m5 -21.6 15.8 -21.0 18.8
+rect via1 -5.0 18.35 -4.6 18.75
+rect m2 -5.0 2.0 -4.6 18.75
+rect via2 -5.0 2.0 -4.6 2.4
+
+# second MIM top plate down to the link box
+rect m6 -11.9 2.6 -9.9 8.5
+rect m5 -12.8 2.6 -9.9 4.0
+rect via5 -11.5 2.8 -10.3 3.8
+stack -12.8 2.8 -12.4 3.2 {via4 via3}
+
+# link box: pads, the bridge to the vertical axis (BH) and the one to the horizontal axis (BV)
+rect m3 -12.8 0.8 -12.4 4.0
+rect m3 -12.8 3.6 -7.4 4.0
+rect m3 -5.0 0.8 -4.6 2.4
+rect m3 -8.2 2.0 -4.6 2.4
+rect m4 -16.0 1.0 0 1.4
+rect m2 -8.0 0 -7.6 5.0
+
+# first rsil foot and first MIM top plate down to the input box
+rect m1 -32.98 5.4 -32.02 6.53
+stack -32.7 5.5 -32.3 5.9 {via1 via2}
+rect m6 -28.9 2.6 -26.9 8.5
+rect m5 -28.9 2.6 -26.9 4.2
+rect via5 -28.2 2.7 -27.0 3.9
+stack -28.85 3.2 -28.45 3.6 {via4 via3}
+
+# input box: pads, the input bridge to the vertical axis (SIG) and the vcm bridge (VCM)
+rect m3 -32.8 2.0 -32.2 6.0
+rect m3 -32.8 2.0 -23.4 2.4
+rect m3 -28.9 3.2 -23.4 3.6
+rect m3 -25.4 3.2 -25.0 5.0
+rect m4 -36.0 4.4 0 4.8
+rect m2 -24.0 0 -23.6 13.2
+
+# vcm to the bias rppd and up the outer edge to the decoupling MIM
+rect m1 -17.48 12.58 -17.02 13.2
+rect via1 -17.45 12.8 -17.05 13.2
+rect m2 -47.9 12.8 -17.05 13.2
+rect m2 -47.9 12.8 -47.5 63.2
+stack -47.9 62.8 -47.5 63.2 {via2 via3 via4}
+rect m5 -48.0 62.6 -46.2 66.0
+rect via5 -47.8 64.4 -46.4 65.8
+rect m6 -48.0 64.2 -44.5 66.0
+
+# decoupling MIM bottom plate to the bank's ground spine
+rect m1 -4.8 24.1 -4.2 62.6
+stack -4.8 62.2 -4.4 62.6 {via1 via2 via3 via4}
+save ppf_quadrant
+
+# straight quadrants (I): first node to BH, second MIM to BV, rsil to SIG, first MIM to VCM
+# The I banks sit at code 16, so bit 4 goes to vcc and bits 0 to 3 to the row 0 ground rail.
+load ppf_straight -silent
+place ppf_quadrant 0 0
+rect via3 -5.0 1.0 -4.6 1.4
+rect via2 -8.0 3.6 -7.6 4.0
+rect via3 -32.7 4.4 -32.3 4.8
+rect via2 -24.0 3.2 -23.6 3.6
+foreach bit {0 1 2 3} {
+    set x [expr {$bank_x + [dict get $spine_x $bit]}]
+    stack $x [expr {$bank_y - 1.9}] [expr {$x + 0.4}] [expr {$bank_y - 1.5}] {via1 via2 via3}
+}
+save ppf_straight
+
+# crossed quadrants (Q): the same wires, with the vias at the other crossings
+load ppf_crossed -silent
+place ppf_quadrant 0 0
+rect via2 -8.0 2.0 -7.6 2.4
+rect via3 -12.8 1.0 -12.4 1.4
+rect via2 -24.0 2.0 -23.6 2.4
+rect via3 -25.4 4.4 -25.0 4.8
+save ppf_crossed
+
+# core: I+ upper left, Q- upper right, I- lower right, Q+ lower left
+load caequad_ppf -silent
+place ppf_straight 0 0
+place ppf_crossed 0 0 h
+place ppf_straight 0 0 180
+place ppf_crossed 0 0 v
+
+# vcm across the centre
+rect via1 -24.0 -0.2 -23.6 0.2
+rect via1 23.6 -0.2 24.0 0.2
+rect m1 -24.0 -0.2 24.0 0.2
+
+# ports on metal, each at its place in all four quadrants as needed
+proc pin {name layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name FreeSans 0.3 0 0 0 c $layer
+    port make
+}
+pin in_p metal4 -0.5 4.4 0.5 4.8
+pin in_n metal4 -0.5 -4.8 0.5 -4.4
+pin vcm metal1 -1.0 -0.2 1.0 0.2
+pin i_p metal6 -3.0 10.0 -1.0 12.0
+pin q_n metal6 1.0 10.0 3.0 12.0
+pin i_n metal6 1.0 -12.0 3.0 -10.0
+pin q_p metal6 -3.0 -12.0 -1.0 -10.0
+pin gnd metal1 -4.8 30.0 -4.2 31.0
+pin gnd metal1 4.2 30.0 4.8 31.0
+pin gnd metal1 4.2 -31.0 4.8 -30.0
+pin gnd metal1 -4.8 -31.0 -4.2 -30.0
+set top_y [expr {$bank_y + 3 * $pitch_y + $top - 1.0}]
+pin vcc metal4 [expr {$bank_x - 1.0}] [expr {$top_y - 1.0}] [expr {$bank_x - 0.6}] $top_y
+pin vcc metal4 [expr {0.6 - $bank_x}] [expr {1.0 - $top_y}] [expr {1.0 - $bank_x}] [expr {-$top_y}]
+foreach {bit x} $spine_x {
+    set x [expr {$bank_x + $x}]
+    pin code$bit metal4 [expr {-$x - 0.4}] [expr {$top_y - 1.0}] [expr {-$x}] $top_y
+    pin code$bit metal4 $x [expr {1.0 - $top_y}] [expr {$x + 0.4}] [expr {-$top_y}]
+}
+save caequad_ppf
+gds write caequad_ppf.gds
+quit -noprompt
