@@ -34,26 +34,37 @@ cadc_n pd_n 0 0.5p
 .control
 save v(xdut.ppf_i_p) v(xdut.ppf_i_n) v(xdut.ppf_q_p) v(xdut.ppf_q_n) v(xdut.ppf_in_p) v(xdut.ppf_in_n) v(xdut.vcm)
 let phases = vector(32)
+let phases_28g = vector(32)
+let phases_38g = vector(32)
 let amplitudes = vector(32)
 set results = $curplot
 
-* step the code, the phase reads 90 degrees when balanced
+* step the code at 28, 33 and 38 GHz, the phase reads 90 degrees when balanced
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   alterparam code = $c
   reset
-  ac lin 1 33g 33g
+  ac lin 3 28g 38g
   let vi = v(xdut.ppf_i_p) - v(xdut.ppf_i_n)
   let vq = v(xdut.ppf_q_p) - v(xdut.ppf_q_n)
   let phase = 180 / pi * ph(vi / vq)
   let amplitude = db(vq / vi)
-  set phase = $&phase
-  set amplitude = $&amplitude
+  let phase_low = phase[0]
+  let phase_mid = phase[1]
+  let phase_high = phase[2]
+  let amplitude_mid = amplitude[1]
+  set phase_28g = $&phase_low
+  set phase = $&phase_mid
+  set phase_38g = $&phase_high
+  set amplitude = $&amplitude_mid
   if $c = 16
     let loss = db((v(xdut.ppf_in_p) - v(xdut.ppf_in_n)) / vi)
-    set loss = $&loss
+    let loss_mid = loss[1]
+    set loss = $&loss_mid
   end
   setplot $results
   let phases[$c] = $phase
+  let phases_28g[$c] = $phase_28g
+  let phases_38g[$c] = $phase_38g
   let amplitudes[$c] = $amplitude
 end
 
@@ -69,8 +80,12 @@ setplot $results
 
 * steps, range and monotonicity
 let steps = phases[1,31] - phases[0,30]
+let steps_28g = phases_28g[1,31] - phases_28g[0,30]
+let steps_38g = phases_38g[1,31] - phases_38g[0,30]
 let step_max_deg = vecmax(abs(steps))
 let step_min_deg = vecmin(abs(steps))
+let step_max_28g_deg = vecmax(abs(steps_28g))
+let step_max_38g_deg = vecmax(abs(steps_38g))
 let monotonic = (vecmin(steps) gt 0) or (vecmax(steps) lt 0)
 let range_low_deg = phases[1] - phases[16]
 let range_high_deg = phases[30] - phases[16]
@@ -79,8 +94,8 @@ let q_amp_db_per_deg = (amplitudes[30] - amplitudes[1]) / (phases[30] - phases[1
 let ppf_loss_db = $loss
 let vcm_v = $vcm
 let base_offset_v = $offset
-print step_max_deg step_min_deg monotonic range_low_deg range_high_deg balance16_deg
-print q_amp_db_per_deg ppf_loss_db vcm_v base_offset_v
+print step_max_deg step_min_deg step_max_28g_deg step_max_38g_deg monotonic
+print range_low_deg range_high_deg balance16_deg q_amp_db_per_deg ppf_loss_db vcm_v base_offset_v
 
 .endc
 .end
