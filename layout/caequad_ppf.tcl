@@ -87,12 +87,13 @@ rect m5 2.1 2.2 2.5 2.8
 save ppf_unit
 
 # bank: four rows of eight slots
+# The LSB slot (L) gets its unit from the core, one per quadrant, so a bank keeps no unit of its own there.
 set tracks {{-2.6 -2.2} {-3.3 -2.9} {-4.0 -3.6}}
 set rows {
     {4 4 4 4 4 4 4 4}
     {3 3 3 3 3 3 3 3}
     {4 4 4 4 4 4 4 4}
-    {2 2 2 2 1 1 0 -}
+    {2 2 2 2 1 1 L -}
 }
 set track_of {4 0 3 0 2 0 1 1 0 2}
 set spine_x {0 -4.2 1 -3.4 2 -2.6 3 -1.8 4 -1.0}
@@ -106,7 +107,9 @@ foreach bits $rows {
     set column 0
     foreach bit $bits {
         set x0 [expr {$column * $pitch_x}]
-        if {$bit ne "-"} {
+        if {$bit eq "L"} {
+            dict set used 2 0
+        } elseif {$bit ne "-"} {
             place ppf_unit $x0 $y0
             set track [dict get $track_of $bit]
             lassign [lindex $tracks $track] low high
@@ -243,6 +246,19 @@ place ppf_straight 0 0
 place ppf_crossed 0 0 h
 place ppf_straight 0 0 180
 place ppf_crossed 0 0 v
+
+# LSB units, each in its quadrant's bank: orientation, x and y signs, slot column
+foreach quadrant {{0 1 1 6} {h -1 1 6} {180 -1 -1 6} {v 1 -1 6}} {
+    lassign $quadrant orient sign_x sign_y column
+    set x [expr {$bank_x + $column * $pitch_x}]
+    set y [expr {$bank_y + 3 * $pitch_y}]
+    place ppf_unit [expr {$sign_x * $x}] [expr {$sign_y * $y}] $orient
+    set x1 [expr {$sign_x * ($x + 0.83)}]
+    set x2 [expr {$sign_x * ($x + 1.13)}]
+    set y1 [expr {$sign_y * ($y - 4.0)}]
+    set y2 [expr {$sign_y * ($y - 3.6)}]
+    rect via2 [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+}
 
 # vcm across the centre
 rect via1 -24.0 -0.2 -23.6 0.2
