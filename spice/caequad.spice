@@ -16,6 +16,12 @@ xlin_n vcc tank_n caequad_coil l={coil_input}
 * polyphase filter with trim banks
 xppf vcc gnd ppf_in_p ppf_in_n ppf_i_p ppf_i_n ppf_q_p ppf_q_n vcm code4 code3 code2 code1 code0 caequad_ppf
 
+* output coils tune out the LO buffer bases and the banks, returned to vcm to keep the bias
+xlpi_p ppf_i_p vcm caequad_coil l={coil_ppf}
+xlpi_n ppf_i_n vcm caequad_coil l={coil_ppf}
+xlpq_p ppf_q_p vcm caequad_coil l={coil_ppf}
+xlpq_n ppf_q_n vcm caequad_coil l={coil_ppf}
+
 * LO buffers and their tanks
 xloi vcc gnd ppf_i_p ppf_i_n i_p i_n ib_loi caequad_lobuf
 xloq vcc gnd ppf_q_p ppf_q_n q_p q_n ib_loq caequad_lobuf
