@@ -71,8 +71,8 @@ C {sg13g2_pr/rppd.sym} 400 600 0 0 {name=RLN w=4u l=2.9u model=rppd body=gnd spi
 T {204 ohm, pre-stage gain} 360 670 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 570 0 1 {name=l_RLN_P lab=vpre}
 C {lab_pin.sym} 400 630 0 1 {name=l_RLN_M lab=mid_n}
-C {sg13g2_pr/rppd.sym} 800 600 0 0 {name=RCM w=4u l=4.9u model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {0.33 kohm common drop sets the output pair base} 760 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 600 0 0 {name=RCM w=4u l=4.25u model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {0.29 kohm, output pair base 0.1 V below its collector} 760 670 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 570 0 1 {name=l_RCM_P lab=vcc}
 C {lab_pin.sym} 800 630 0 1 {name=l_RCM_M lab=vpre}
 C {sg13g2_pr/cap_cmim.sym} 1200 600 0 0 {name=CPRE model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
@@ -84,7 +84,7 @@ C {sg13g2_pr/rppd.sym} 0 900 0 0 {name=RT1 w=4u l=0.8u model=rppd body=gnd spice
 T {77 ohm hides mirror capacitance at 2f, keeps limiting} -40 970 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 870 0 1 {name=l_RT1_P lab=t1}
 C {lab_pin.sym} 0 930 0 1 {name=l_RT1_M lab=d1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 900 0 0 {name=MT1 l=1u w=616u ng=44 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=144.9p ad=138.6p ps=664.7u pd=635.8u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 900 0 0 {name=MT1 l=0.5u w=308u ng=44 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=72.45p ad=69.3p ps=342.7u pd=327.8u}
 T {ratio 22, 2 mA at low Vds} 360 970 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 870 0 1 {name=l_MT1_D lab=d1}
 C {lab_pin.sym} 380 900 0 0 {name=l_MT1_G lab=ibf}
@@ -204,18 +204,18 @@ T {estimated wire load} 760 2470 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 2370 0 1 {name=l_Cwire_out_n_P lab=out_n}
 C {lab_pin.sym} 800 2430 0 1 {name=l_Cwire_out_n_M lab=gnd}
 T {output tail} -600 2700 0 0 0.3 0.3 {}
-C {sg13g2_pr/rsil.sym} 0 2700 0 0 {name=RT2 w=4u l=20u model=rsil body=gnd spiceprefix=X b=0 m=1}
-T {37 ohm hides mirror capacitance at 2f, keeps limiting} -40 2770 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 2700 0 0 {name=RT2 w=4u l=1.1u model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {95 ohm hides mirror capacitance at 2f, keeps limiting} -40 2770 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 2670 0 1 {name=l_RT2_P lab=t2}
 C {lab_pin.sym} 0 2730 0 1 {name=l_RT2_M lab=d2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 2700 0 0 {name=MT2 l=1u w=868u ng=62 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=201.6p ad=195.3p ps=924.8u pd=895.9u}
-T {ratio 31, 3 mA at low Vds} 360 2770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 2700 0 0 {name=MT2 l=0.5u w=434u ng=62 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=100.8p ad=97.65p ps=476.8u pd=461.9u}
+T {ratio 31, 3 mA, half-length for half the drain cap} 360 2770 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 2670 0 1 {name=l_MT2_D lab=d2}
 C {lab_pin.sym} 380 2700 0 0 {name=l_MT2_G lab=ibf}
 C {lab_pin.sym} 420 2730 0 1 {name=l_MT2_S lab=gnd}
 C {lab_pin.sym} 420 2700 0 1 {name=l_MT2_B lab=gnd}
 T {reference and cascode bias} -600 3000 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 3000 0 0 {name=MREF l=1u w=28u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=12.6p ad=6.3p ps=57.8u pd=28.9u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3000 0 0 {name=MREF l=0.5u w=14u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.3p ad=3.15p ps=29.8u pd=14.9u}
 T {reference diode, 100 uA} -40 3070 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 2970 0 1 {name=l_MREF_D lab=ib}
 C {lab_pin.sym} -20 3000 0 0 {name=l_MREF_G lab=ib}
@@ -229,7 +229,7 @@ C {sg13g2_pr/cap_cmim.sym} 800 3000 0 0 {name=CCAS model=cap_cmim w=15e-6 l=15e-
 T {0.34 pF, holds the cascode base} 760 3070 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 2970 0 1 {name=l_CCAS_P lab=vcas}
 C {lab_pin.sym} 800 3030 0 1 {name=l_CCAS_M lab=vcc}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 3000 0 0 {name=MCAS l=1u w=28u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=12.6p ad=6.3p ps=57.8u pd=28.9u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 3000 0 0 {name=MCAS l=0.5u w=14u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.3p ad=3.15p ps=29.8u pd=14.9u}
 T {100 uA cascode bias} 1160 3070 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 2970 0 1 {name=l_MCAS_D lab=vcas}
 C {lab_pin.sym} 1180 3000 0 0 {name=l_MCAS_G lab=ibf}
