@@ -37,9 +37,11 @@ build/layout/caequad_ppf.gds: layout/caequad_ppf.tcl layout/devices.py
 
 # check the tools and install the Python packages the project imports
 deps:
-	@for tool in ngspice xschem signoff stdbuf; do \
+	@for tool in ngspice xschem magic signoff stdbuf; do \
 		command -v $$tool >/dev/null || { echo "missing tool: $$tool (see the README, section Using it)"; exit 1; }; \
 	done
+	@$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} -c "import klayout.db" || \
+		{ echo "$$PYTHON_EXE has no klayout module"; exit 1; }
 	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || \
 		$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore numpy scipy pytest
 
