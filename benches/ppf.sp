@@ -29,6 +29,12 @@ xlin_n vcc tank_n caequad_coil l={coil_input}
 * the core under test
 xppf vcc 0 in_p in_n base_i_p base_i_n base_q_p base_q_n vcm code4 code3 code2 code1 code0 caequad_ppf
 
+* output coils to vcm, with the macro's value from the coil model
+xlpi_p base_i_p vcm caequad_coil l={coil_ppf}
+xlpi_n base_i_n vcm caequad_coil l={coil_ppf}
+xlpq_p base_q_p vcm caequad_coil l={coil_ppf}
+xlpq_n base_q_n vcm caequad_coil l={coil_ppf}
+
 * LO buffers with their tanks and mixer quads behind
 * The detector is left out because the cascoded output stage hides its load from the bases.
 xloi vcc 0 base_i_p base_i_n i_p i_n ib_loi caequad_lobuf

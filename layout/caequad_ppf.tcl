@@ -1,13 +1,14 @@
 # caequad PPF core
 
-# unit and filter sizes (um)
-set unit_cap 1.45
+# trim unit sizes (um), as in the trim unit schematic
+set unit_cap 1.14
 set unit_res_w 0.5
-set unit_res_l 1.89
-set switch_w 4
+set unit_res_l 6.0
+set switch_w 9.0
 set switch_l 0.45
-set pitch_x 4.4
-set pitch_y 9.6
+set switch_ng 2
+
+# filter sizes (um)
 set first_cap 7.44
 set second_cap 5.26
 set first_res_l 11.805
@@ -18,17 +19,49 @@ set bias_res_l 4.45
 set decouple_w 44
 set decouple_l 11.5
 
+proc snap {value} {
+    return [expr {round($value * 100) / 100.0}]
+}
+
+# The kit's rule MIM.f asks for 1.30 um2, which a 1.14 um square misses by 0.0004 um2, so a MIM that small
+# is drawn 5 nm taller. LVS compares sizes within 1 percent and takes this.
+set unit_cap_l [format %.3f [expr {max($unit_cap, ceil(1.30 / $unit_cap / 0.005 - 1e-6) * 0.005)}]]
+
+# unit geometry from the sizes
+# The offsets are those of the kit's PCells: nmosHV contact strips 0.16 um wide at a pitch of l + 0.38 um,
+# gates from 0.34 um, thick oxide 0.34 um past the last strip, rppd heads 0.13 um beyond the body.
+set finger [snap [expr {$switch_w / $switch_ng}]]
+set strip_pitch [snap [expr {$switch_l + 0.38}]]
+set gate_right [snap [expr {0.34 + $switch_ng * $strip_pitch - 0.38}]]
+set res_x [snap [expr {$switch_ng * $strip_pitch + 1.24}]]
+set res_right [snap [expr {$res_x + $unit_res_w - 0.02}]]
+set bar_low [snap [expr {max($finger, $unit_res_l) + 0.2}]]
+set cap_x 1.0
+set cap_y [snap [expr {$bar_low + 1.0}]]
+set strip_low [snap [expr {$cap_y - 0.2}]]
+set top [snap [expr {$strip_low + max($unit_cap_l + 0.4, 1.64)}]]
+set unit_top [snap [expr {$cap_y + $unit_cap_l + 0.6}]]
+
+# pitches: rppd to the next switch, MIM plates apart, code tracks clear of the via stack below
+set pitch_x [snap [expr {max($res_x + $unit_res_w + 1.0, $unit_cap + 1.5)}]]
+set pitch_y [snap [expr {$unit_top + 4.35}]]
+
 set root [pwd]
 set out_dir [file normalize [lindex $argv end]]
 file mkdir $out_dir
 cd $out_dir
 set devices caequad_ppf_devices.gds
 
+# start from empty cells, because load reads any .mag that an earlier run left here
+foreach cell {ppf_unit ppf_bank ppf_quadrant ppf_straight ppf_crossed caequad_ppf} {
+    file delete -force $cell.mag
+}
+
 # generate the kit PCells
 exec $env(PYTHON_EXE) $root/layout/devices.py $devices \
-    cap_unit=cmim:w=${unit_cap}u,l=${unit_cap}u \
+    cap_unit=cmim:w=${unit_cap}u,l=${unit_cap_l}u \
     res_unit=rppd:w=${unit_res_w}u,l=${unit_res_l}u,b=0 \
-    switch=nmosHV:w=${switch_w}u,l=${switch_l}u,ng=2 \
+    switch=nmosHV:w=${switch_w}u,l=${switch_l}u,ng=${switch_ng} \
     tap=ptap1:w=0.78u,l=0.78u \
     cap_first=cmim:w=${first_cap}u,l=${first_cap}u \
     cap_second=cmim:w=${second_cap}u,l=${second_cap}u \
@@ -60,30 +93,38 @@ proc stack {x1 y1 x2 y2 layers} {
     }
 }
 
-# trim unit: switch, rppd across it, MIM above
+# trim unit: switch, rppd beside it, MIM above
 load ppf_unit -silent
 place switch 0 0
-place res_unit 2.9 0
-place cap_unit 1.0 3.2
+place res_unit $res_x 0
+place cap_unit $cap_x $cap_y
 place tap 2.0 -2.1
 
 # join the gate fingers below the channel
-rect poly 0.34 -0.48 1.62 -0.18
-rect pc 0.83 -0.48 1.13 -0.18
-rect m1 0.83 -1.0 1.13 -0.18
-rect via1 0.83 -1.0 1.13 -0.7
-rect m2 0.83 -4.0 1.13 -0.7
+rect poly 0.34 -0.48 $gate_right -0.18
+rect pc $strip_pitch -0.48 [expr {$strip_pitch + 0.3}] -0.18
+rect m1 $strip_pitch -1.0 [expr {$strip_pitch + 0.3}] -0.18
+rect via1 $strip_pitch -1.0 [expr {$strip_pitch + 0.3}] -0.7
+rect m2 $strip_pitch -4.0 [expr {$strip_pitch + 0.3}] -0.7
 
-# sources and rppd foot to the ground rail
-rect m1 0.07 -1.9 0.23 0
-rect m1 1.73 -1.9 1.89 0
-rect m1 2.92 -1.9 3.38 -0.13
+# sources down to the ground rail, drains up to the bar
+for {set strip 0} {$strip <= $switch_ng} {incr strip} {
+    set x [expr {0.07 + $strip * $strip_pitch}]
+    if {$strip % 2 == 0} {
+        rect m1 $x -1.9 [expr {$x + 0.16}] 0
+    } else {
+        rect m1 $x $finger [expr {$x + 0.16}] [expr {$bar_low + 0.4}]
+    }
+}
 
-# drain, rppd head and the MIM bottom plate
-rect m1 0.9 2.0 1.06 2.6
-rect m1 0.9 2.2 3.38 2.6
-stack 2.1 2.2 2.5 2.6 {via1 via2 via3 via4}
-rect m5 2.1 2.2 2.5 2.8
+# rppd foot to the ground rail, head to the bar
+rect m1 [expr {$res_x + 0.02}] -1.9 $res_right -0.13
+rect m1 [expr {$res_x + 0.02}] [expr {$unit_res_l + 0.13}] $res_right [expr {$bar_low + 0.4}]
+
+# bar from the drains to the rppd head, up to the MIM bottom plate
+rect m1 [expr {0.07 + $strip_pitch}] $bar_low $res_right [expr {$bar_low + 0.4}]
+stack 2.1 $bar_low 2.5 [expr {$bar_low + 0.4}] {via1 via2 via3 via4}
+rect m5 2.1 $bar_low 2.5 [expr {$bar_low + 0.6}]
 save ppf_unit
 
 # bank: four rows of eight slots
@@ -97,7 +138,6 @@ set rows {
 }
 set track_of {4 0 3 0 2 0 1 1 0 2}
 set spine_x {0 -4.2 1 -3.4 2 -2.6 3 -1.8 4 -1.0}
-set top [expr {3.0 + $unit_cap + 0.4 < 4.64 ? 4.64 : 3.0 + $unit_cap + 0.4}]
 load ppf_bank -silent
 set width [expr {8 * $pitch_x}]
 set row 0
@@ -113,7 +153,7 @@ foreach bits $rows {
             place ppf_unit $x0 $y0
             set track [dict get $track_of $bit]
             lassign [lindex $tracks $track] low high
-            rect via2 [expr {$x0 + 0.83}] [expr {$y0 + $low}] [expr {$x0 + 1.13}] [expr {$y0 + $high}]
+            rect via2 [expr {$x0 + $strip_pitch}] [expr {$y0 + $low}] [expr {$x0 + $strip_pitch + 0.3}] [expr {$y0 + $high}]
             dict set used $track $bit
         }
         incr column
@@ -121,7 +161,7 @@ foreach bits $rows {
 
     # ground rail, MIM top plates and code tracks of the row
     rect m1 -4.6 [expr {$y0 - 1.9}] [expr {$width + 0.8}] [expr {$y0 - 1.5}]
-    rect m6 -0.3 [expr {$y0 + 3.0}] [expr {$width + 4.0}] [expr {$y0 + $top}]
+    rect m6 -0.3 [expr {$y0 + $strip_low}] [expr {$width + 4.0}] [expr {$y0 + $top}]
     dict for {track bit} $used {
         lassign [lindex $tracks $track] low high
         rect m3 -4.6 [expr {$y0 + $low}] [expr {$width - 2.6}] [expr {$y0 + $high}]
@@ -137,13 +177,17 @@ foreach {bit x} $spine_x {
     rect m4 $x -4.0 [expr {$x + 0.4}] [expr {$height - 1.0}]
 }
 rect m1 [expr {$width + 0.2}] -1.9 [expr {$width + 0.8}] [expr {3 * $pitch_y - 1.5}]
-rect m6 [expr {$width + 2.0}] 3.0 [expr {$width + 4.0}] $height
+rect m6 [expr {$width + 2.0}] $strip_low [expr {$width + 4.0}] $height
 save ppf_bank
 
 # quadrant: bank, filter slice, its quarter of the decoupling MIM
 # Drawn as the upper left quadrant, with the centre of the core at the origin.
-set bank_x -40.2
+# The bank's right edge stays 1 um left of the axis whatever the pitch, so the spines and the link boxes keep their places.
+set bank_x [snap [expr {-8 * $pitch_x - 5.0}]]
 set bank_y 26.0
+set decouple_x [snap [expr {$bank_x - 5.0}]]
+set decouple_y [snap [expr {$bank_y + 3 * $pitch_y + $unit_top + 2.6}]]
+set edge_x [snap [expr {$bank_x - 7.7}]]
 load ppf_quadrant -silent
 place ppf_bank $bank_x $bank_y
 
@@ -153,7 +197,7 @@ place res_second -15.0 8.0
 place res_bias -17.5 8.0
 place cap_first -29.0 8.0
 place res_first -33.0 6.6
-place cap_decouple -45.2 62.6
+place cap_decouple $decouple_x $decouple_y
 
 # output: rsil, rppd and MIM bottom plate up to the bank's top plate spine
 rect m1 -14.98 6.3 -14.02 7.93
@@ -162,7 +206,7 @@ rect m1 -17.48 6.3 -6.5 6.9
 stack -6.9 6.4 -6.5 6.8 {via1 via2 via3 via4}
 rect m5 -7.0 6.2 -1.0 7.6
 rect via5 -2.6 6.4 -1.4 7.2
-rect m6 -3.0 5.6 -1.0 [expr {$bank_y + 3.0}]
+rect m6 -3.0 5.6 -1.0 [expr {$bank_y + $strip_low}]
 
 # first stage node: both rsil and the first MIM bottom plate, down to the link box
 rect m1 -32.98 18.3 -4.6 18.8
@@ -205,16 +249,18 @@ rect m2 -24.0 0 -23.6 13.2
 # vcm to the bias rppd and up the outer edge to the decoupling MIM
 rect m1 -17.48 12.58 -17.02 13.2
 rect via1 -17.45 12.8 -17.05 13.2
-rect m2 -47.9 12.8 -17.05 13.2
-rect m2 -47.9 12.8 -47.5 63.2
-stack -47.9 62.8 -47.5 63.2 {via2 via3 via4}
-rect m5 -48.0 62.6 -46.2 66.0
-rect via5 -47.8 64.4 -46.4 65.8
-rect m6 -48.0 64.2 -44.5 66.0
+set x $edge_x
+set y $decouple_y
+rect m2 $x 12.8 -17.05 13.2
+rect m2 $x 12.8 [expr {$x + 0.4}] [expr {$y + 0.6}]
+stack $x [expr {$y + 0.2}] [expr {$x + 0.4}] [expr {$y + 0.6}] {via2 via3 via4}
+rect m5 [expr {$x - 0.1}] $y [expr {$x + 1.7}] [expr {$y + 3.4}]
+rect via5 [expr {$x + 0.1}] [expr {$y + 1.8}] [expr {$x + 1.5}] [expr {$y + 3.2}]
+rect m6 [expr {$x - 0.1}] [expr {$y + 1.6}] [expr {$decouple_x + 0.7}] [expr {$y + 3.4}]
 
 # decoupling MIM bottom plate to the bank's ground spine
-rect m1 -4.8 24.1 -4.2 62.6
-stack -4.8 62.2 -4.4 62.6 {via1 via2 via3 via4}
+rect m1 -4.8 [expr {$bank_y - 1.9}] -4.2 $decouple_y
+stack -4.8 [expr {$decouple_y - 0.4}] -4.4 $decouple_y {via1 via2 via3 via4}
 save ppf_quadrant
 
 # straight quadrants (I): first node to BH, second MIM to BV, rsil to SIG, first MIM to VCM
@@ -253,8 +299,8 @@ foreach quadrant {{0 1 1 6} {h -1 1 6} {180 -1 -1 6} {v 1 -1 6}} {
     set x [expr {$bank_x + $column * $pitch_x}]
     set y [expr {$bank_y + 3 * $pitch_y}]
     place ppf_unit [expr {$sign_x * $x}] [expr {$sign_y * $y}] $orient
-    set x1 [expr {$sign_x * ($x + 0.83)}]
-    set x2 [expr {$sign_x * ($x + 1.13)}]
+    set x1 [expr {$sign_x * ($x + $strip_pitch)}]
+    set x2 [expr {$sign_x * ($x + $strip_pitch + 0.3)}]
     set y1 [expr {$sign_y * ($y - 4.0)}]
     set y2 [expr {$sign_y * ($y - 3.6)}]
     rect via2 [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
