@@ -22,13 +22,13 @@ C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=gnd}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=gnd}
 T {reference diode, 100 uA} -40 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=MTA l=2u w=600u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=146.2p ad=135p ps=661.7u pd=610.8u}
-C {devices/lab_pin.sym} 320 -30 0 1 {name=l5 lab=ea}
+C {devices/lab_pin.sym} 320 -30 0 1 {name=l5 lab=ta}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=ib}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l7 lab=gnd}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l8 lab=gnd}
 T {tail A, 600 uA; wide for Vds margin at slow_cold} 260 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=MTB l=2u w=600u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=146.2p ad=135p ps=661.7u pd=610.8u}
-C {devices/lab_pin.sym} 620 -30 0 1 {name=l9 lab=eb}
+C {devices/lab_pin.sym} 620 -30 0 1 {name=l9 lab=tb}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=ib}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l11 lab=gnd}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l12 lab=gnd}
@@ -74,34 +74,34 @@ C {devices/lab_pin.sym} 2720 30 0 1 {name=l37 lab=tcb}
 C {devices/lab_pin.sym} 2720 0 0 1 {name=l38 lab=gnd}
 T {level shift unit d, one Vbe below the quad bases} 2660 45 0 0 0.2 0.2 {}
 T {LO coupling: each LO pin drives one quad port and one transconductor port} 0 200 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 260 0 0 {name=RSAI_P w=1e-6 l=0.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 260 0 0 {name=RSAI_P w=8e-6 l=10e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 230 0 0 {name=l39 lab=aq_p_c}
 C {devices/lab_pin.sym} 0 290 0 0 {name=l40 lab=aq_p}
-T {230 ohm; delays the quad drive to match the transconductor path} -40 305 0 0 0.2 0.2 {}
+T {about 330 ohm on a wide strip; delays the quad drive toward the transconductor path} -40 305 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 260 0 0 {name=CAI_P model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 230 0 0 {name=l41 lab=i_p}
 C {devices/lab_pin.sym} 300 290 0 0 {name=l42 lab=aq_p_c}
 T {150 fF quad drive} 260 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 260 0 0 {name=RSAI_N w=1e-6 l=0.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 260 0 0 {name=RSAI_N w=8e-6 l=10e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 600 230 0 0 {name=l43 lab=aq_n_c}
 C {devices/lab_pin.sym} 600 290 0 0 {name=l44 lab=aq_n}
-T {230 ohm; delays the quad drive to match the transconductor path} 560 305 0 0 0.2 0.2 {}
+T {about 330 ohm on a wide strip; delays the quad drive toward the transconductor path} 560 305 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 260 0 0 {name=CAI_N model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 230 0 0 {name=l45 lab=i_n}
 C {devices/lab_pin.sym} 900 290 0 0 {name=l46 lab=aq_n_c}
 T {150 fF quad drive} 860 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 260 0 0 {name=RSBQ_P w=1e-6 l=0.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 260 0 0 {name=RSBQ_P w=8e-6 l=10e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1200 230 0 0 {name=l47 lab=bq_p_c}
 C {devices/lab_pin.sym} 1200 290 0 0 {name=l48 lab=bq_p}
-T {230 ohm; delays the quad drive to match the transconductor path} 1160 305 0 0 0.2 0.2 {}
+T {about 330 ohm on a wide strip; delays the quad drive toward the transconductor path} 1160 305 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 260 0 0 {name=CBQ_P model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 230 0 0 {name=l49 lab=q_p}
 C {devices/lab_pin.sym} 1500 290 0 0 {name=l50 lab=bq_p_c}
 T {150 fF quad drive} 1460 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 260 0 0 {name=RSBQ_N w=1e-6 l=0.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 260 0 0 {name=RSBQ_N w=8e-6 l=10e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1800 230 0 0 {name=l51 lab=bq_n_c}
 C {devices/lab_pin.sym} 1800 290 0 0 {name=l52 lab=bq_n}
-T {230 ohm; delays the quad drive to match the transconductor path} 1760 305 0 0 0.2 0.2 {}
+T {about 330 ohm on a wide strip; delays the quad drive toward the transconductor path} 1760 305 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 260 0 0 {name=CBQ_N model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 230 0 0 {name=l53 lab=q_n}
 C {devices/lab_pin.sym} 2100 290 0 0 {name=l54 lab=bq_n_c}
@@ -468,3 +468,11 @@ C {devices/capa.sym} 1500 2340 0 0 {name=Cwire_out_n m=1 value=15f}
 C {devices/lab_pin.sym} 1500 2310 0 0 {name=l281 lab=out_n}
 C {devices/lab_pin.sym} 1500 2370 0 0 {name=l282 lab=gnd}
 T {estimated wire load} 1460 2385 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 -250 0 0 {name=RTA w=3e-6 l=2.1e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 300 -280 0 0 {name=l1900 lab=ea}
+C {devices/lab_pin.sym} 300 -220 0 0 {name=l1901 lab=ta}
+T {200 ohm; lifts the tail impedance at 2f above the pair} 260 -205 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 -250 0 0 {name=RTB w=3e-6 l=2.1e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 600 -280 0 0 {name=l1902 lab=eb}
+C {devices/lab_pin.sym} 600 -220 0 0 {name=l1903 lab=tb}
+T {200 ohm; lifts the tail impedance at 2f above the pair} 560 -205 0 0 0.2 0.2 {}
