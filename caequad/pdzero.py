@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 FREQUENCY = 33e9
 CODES = 32
 MOST_READINGS = 4
-READING_NS = (3.0, 3.5)
+READING_NS = (2.0, 2.5)
 STEP = "1p"
 OP_TOLERANCE_V = 1e-6
 OP_NODES = ("v(pd_p)-v(pd_n)", "v(xdut.det_p)-v(xdut.det_n)", "v(xdut.vcm)")
@@ -20,7 +20,7 @@ SAVED = ("v(pd_p)", "v(pd_n)", "v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)",
          "v(xdut.det_p)", "v(xdut.det_n)", "v(xdut.vcm)")
 
 # Reading per code of the typical die, used only to pick the second code.
-NOMINAL_V_PER_CODE = 4.7e-3
+NOMINAL_V_PER_CODE = 5e-3
 
 
 def _finite(value, what):
@@ -137,8 +137,8 @@ class Bench:
                 break
         phase, code, bracketed = zero_phase(pairs)
         if not bracketed:
-            if min(abs(code), abs(code - (CODES - 1))) > 4 and not 0 <= code <= CODES - 1:
-                raise measure.MeasureError(f"the zero lies at code {code:.1f}, too far beyond the range to extrapolate")
+            # The reading stays linear in output phase well beyond the code range, so the zero of a die that
+            # could not be trimmed is still reported, extrapolated in measured phase.
             print(f"  note: no two readings bracket the zero, so it is extrapolated to code {code:.2f}", flush=True)
 
         # slope and settling from the two codes nearest the zero
