@@ -107,12 +107,20 @@ class Chain:
         return value
 
     def evaluate(self, frequency, headroom=False):
-        """Imbalance at the outputs and at the LO buffer bases, at the present code and conditions."""
+        """Imbalance at the outputs, between the LO buffer stages and at their bases, at the present code and conditions."""
         self.set(frequency=frequency)
         self.transient(EVALUATION_NS[1])
         names = ["v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)", "v(xdut.ppf_i_p)", "v(xdut.ppf_i_n)",
-                 "v(xdut.ppf_q_p)", "v(xdut.ppf_q_n)", "i(vcc)"]
-        nodes = sorted({node for _, terminals, _ in self.hbts for node in terminals[:3] if node != "0"}) if headroom else []
+                 "v(xdut.ppf_q_p)", "v(xdut.ppf_q_n)", "v(xdut.xloi.mid_p)", "v(xdut.xloi.mid_n)",
+                 "v(xdut.xloq.mid_p)", "v(xdut.xloq.mid_n)", "i(vcc)"]
+        quads = []
+        if headroom:
+            loads = netlist.read(ROOT / "benches/loads.spice")
+            for instance, phases in (("xmixer_i", ("i_p", "i_n")), ("xmixer_q", ("q_p", "q_n"))):
+                quads += netlist.devices(loads, "caequad_mixer_quad", instance, ["vload", "0", *phases], netlist.HBT)
+            if len(quads) != 8:
+                raise measure.MeasureError(f"found {len(quads)} mixer quad HBTs, not 8")
+        nodes = sorted({node for _, terminals, _ in self.hbts + quads for node in terminals[:3] if node != "0"}) if headroom else []
         time_s, waves = self.spice.vectors(*names, *(f"v({node})" for node in nodes))
         start = EVALUATION_NS[0] * 1e-9
 
@@ -121,21 +129,34 @@ class Chain:
 
         out_i, out_q = differential("v(i_p)", "v(i_n)"), differential("v(q_p)", "v(q_n)")
         base_i, base_q = differential("v(xdut.ppf_i_p)", "v(xdut.ppf_i_n)"), differential("v(xdut.ppf_q_p)", "v(xdut.ppf_q_n)")
+        mid_i = differential("v(xdut.xloi.mid_n)", "v(xdut.xloi.mid_p)")
+        mid_q = differential("v(xdut.xloq.mid_n)", "v(xdut.xloq.mid_p)")
         amplitude_db, phase_deg = measure.imbalance(out_i, out_q)
         base_db, base_phase = measure.imbalance(base_i, base_q)
+        mid_db = measure.imbalance(mid_i, mid_q)[0]
         result = {"amp_db": amplitude_db, "phase_deg": phase_deg, "irr_db": measure.irr_db(amplitude_db, phase_deg),
                   "swing_mv": 1e3 * min(abs(out_i), abs(out_q)), "base_mv": 1e3 * min(abs(base_i), abs(base_q)),
-                  "base_amp_db": base_db, "base_phase_deg": base_phase,
+                  "base_amp_db": base_db, "base_phase_deg": base_phase, "mid_amp_db": mid_db,
                   "power_mw": -1e3 * self.vdd * measure.mean(time_s, waves["i(vcc)"], frequency, start)}
+
+        # compression of the amplitude error by each LO buffer stage
+        for name, upstream, downstream in (("compression", base_db, amplitude_db), ("compression_pre", base_db, mid_db),
+                                           ("compression_out", mid_db, amplitude_db)):
+            if downstream == 0:
+                raise measure.MeasureError(f"no amplitude error left to compare at {frequency / 1e9:g} GHz")
+            result[name] = upstream / downstream
+
         if headroom:
             def voltage(node):
                 return waves.get(f"v({node})", np.zeros_like(time_s)) if node != "0" else np.zeros_like(time_s)
             window = time_s >= start
             result["vce_max_v"] = max(float(np.max((voltage(c) - voltage(e))[window])) for _, (c, b, e, *_), _ in self.hbts)
             result["vbc_max_v"] = max(float(np.max((voltage(b) - voltage(c))[window])) for _, (c, b, e, *_), _ in self.hbts)
+            result["quad_vbc_max_v"] = max(float(np.max((voltage(b) - voltage(c))[window])) for _, (c, b, e, *_), _ in quads)
         print(f"  {frequency / 1e9:4.0f} GHz: IRR {result['irr_db']:6.2f} dB, amplitude {amplitude_db:+.3f} dB, "
               f"phase {phase_deg:+.3f} deg, swing {result['swing_mv']:.0f} mV, base {result['base_mv']:.0f} mV "
-              f"({base_db:+.3f} dB, {base_phase:+.3f} deg)", flush=True)
+              f"({base_db:+.3f} dB, {base_phase:+.3f} deg), compression {result['compression_pre']:.2f} x "
+              f"{result['compression_out']:.2f}", flush=True)
         return result
 
     def saturation_margin(self):
@@ -210,10 +231,19 @@ class Chain:
             figures["base_min_mv"] = measure.worst([value["base_mv"] for value in evaluations.values()], larger_is_worse=False)
             figures["vce_max_v"] = measure.worst([value["vce_max_v"] for value in evaluations.values()], larger_is_worse=True)
             figures["vbc_max_v"] = measure.worst([value["vbc_max_v"] for value in evaluations.values()], larger_is_worse=True)
+            figures["quad_vbc_max_v"] = measure.worst([value["quad_vbc_max_v"] for value in evaluations.values()],
+                                                      larger_is_worse=True)
+            figures["amp_err_mid_db"] = measure.worst([abs(value["mid_amp_db"]) for value in evaluations.values()],
+                                                      larger_is_worse=True)
+            figures["compression_38g"] = evaluations[38]["compression"]
+            figures["compression_pre_38g"] = evaluations[38]["compression_pre"]
+            figures["compression_out_38g"] = evaluations[38]["compression_out"]
+            figures["base_38g_mv"] = evaluations[38]["base_mv"]
             figures["power_mw"] = evaluations[33]["power_mw"]
             for ghz, value in evaluations.items():
                 figures[f"phase_err_{ghz}g_deg"] = value["phase_deg"]
                 figures[f"amp_err_{ghz}g_db"] = value["amp_db"]
+                figures[f"amp_err_base_{ghz}g_db"] = value["base_amp_db"]
         return figures
 
 
