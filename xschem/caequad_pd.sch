@@ -476,3 +476,20 @@ C {sg13g2_pr/rppd.sym} 600 -250 0 0 {name=RTB w=3e-6 l=2.1e-6 model=rppd body=gn
 C {devices/lab_pin.sym} 600 -280 0 0 {name=l1902 lab=eb}
 C {devices/lab_pin.sym} 600 -220 0 0 {name=l1903 lab=tb}
 T {200 ohm; lifts the tail impedance at 2f above the pair} 560 -205 0 0 0.2 0.2 {}
+T {transconductor base shunts} 0 3100 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 0 3200 0 0 {name=CTA_P model=cap_cmim w=3.5e-6 l=3.5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 3170 0 0 {name=l1950 lab=at_p}
+C {devices/lab_pin.sym} 0 3230 0 0 {name=l1951 lab=gnd}
+T {19 fF; less 2f common mode reaches the pair} -40 3245 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 3200 0 0 {name=CTA_N model=cap_cmim w=3.5e-6 l=3.5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 3170 0 0 {name=l1952 lab=at_n}
+C {devices/lab_pin.sym} 300 3230 0 0 {name=l1953 lab=gnd}
+T {19 fF; less 2f common mode reaches the pair} 260 3245 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 3200 0 0 {name=CTB_P model=cap_cmim w=3.5e-6 l=3.5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 3170 0 0 {name=l1954 lab=bt_p}
+C {devices/lab_pin.sym} 600 3230 0 0 {name=l1955 lab=gnd}
+T {19 fF; less 2f common mode reaches the pair} 560 3245 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 3200 0 0 {name=CTB_N model=cap_cmim w=3.5e-6 l=3.5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 3170 0 0 {name=l1956 lab=bt_n}
+C {devices/lab_pin.sym} 900 3230 0 0 {name=l1957 lab=gnd}
+T {19 fF; less 2f common mode reaches the pair} 860 3245 0 0 0.2 0.2 {}
