@@ -97,13 +97,19 @@ class Chain:
         """Detector voltage at one code: pd_p - pd_n over whole periods after 3 ns."""
         self.set(code=code)
         self.transient(READING_NS[1])
-        time_s, waves = self.spice.vectors("v(pd_p)", "v(pd_n)")
+        time_s, waves = self.spice.vectors("v(pd_p)", "v(pd_n)", "v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)")
         difference = waves["v(pd_p)"] - waves["v(pd_n)"]
         value = measure.mean(time_s, difference, self.frequency, READING_NS[0] * 1e-9)
         early = measure.mean(time_s[time_s <= READING_NS[0] * 1e-9], difference[time_s <= READING_NS[0] * 1e-9],
                              self.frequency, (2 * READING_NS[0] - READING_NS[1]) * 1e-9)
         self.drift[code] = value - early
-        print(f"  code {code:2d}: {1e3 * value:+9.3f} mV", flush=True)
+
+        # output phase over the reading window
+        start = READING_NS[0] * 1e-9
+        out_i = measure.phasor(time_s, waves["v(i_p)"] - waves["v(i_n)"], self.frequency, start)
+        out_q = measure.phasor(time_s, waves["v(q_p)"] - waves["v(q_n)"], self.frequency, start)
+        self.phases[code] = measure.imbalance(out_i, out_q)[1]
+        print(f"  code {code:2d}: {1e3 * value:+9.3f} mV, phase {self.phases[code]:+.3f} deg", flush=True)
         return value
 
     def evaluate(self, frequency, headroom=False):
@@ -172,7 +178,7 @@ class Chain:
         return margins[device], device
 
     def run(self, band):
-        self.drift = {}
+        self.drift, self.phases = {}, {}
 
         # bias point at the trim conditions
         print(f"operating point at {TRIM_VDD} V, {TRIM_TEMP:g} C, code {BALANCED}", flush=True)
@@ -197,6 +203,15 @@ class Chain:
         figures = {"code": code, "code_margin": margin, "trimmed": int(margin > 0),
                    "pretrim_deg": abs(pretrim["phase_deg"]), "readings": len(readings),
                    "settle_lsb": max(abs(drift) for drift in self.drift.values()) / lsb_v}
+
+        # detector zero in situ and the trimmed phase, both at the trim conditions
+        # pdzero builds its deck from this module, so its interpolation is imported late
+        from .pdzero import zero_phase
+        zero, zero_code, bracketed = zero_phase({key: (readings[key], self.phases[key]) for key in readings})
+        print(f"  zero reading at code {zero_code:.2f}{'' if bracketed else ' (extrapolated)'}: phase {zero:+.3f} deg; "
+              f"code {code} reads phase {self.phases[code]:+.3f} deg", flush=True)
+        figures.update({"zero_insitu_deg": abs(zero), "zero_insitu_signed_deg": zero,
+                        "trimmed_phase_deg": abs(self.phases[code]), "trimmed_phase_signed_deg": self.phases[code]})
 
         # band with the code held, at the corner's supply and temperature
         self.set(code=code)
