@@ -98,7 +98,7 @@ load ppf_unit -silent
 place switch 0 0
 place res_unit $res_x 0
 place cap_unit $cap_x $cap_y
-place tap 2.0 -2.1
+place tap [expr {$res_x - 0.9}] -2.1
 
 # join the gate fingers below the channel
 rect poly 0.34 -0.48 $gate_right -0.18
@@ -185,7 +185,7 @@ save ppf_bank
 # The bank's right edge stays 1 um left of the axis whatever the pitch, so the spines and the link boxes keep their places.
 set bank_x [snap [expr {-8 * $pitch_x - 5.0}]]
 set bank_y 26.0
-set decouple_x [snap [expr {$bank_x - 5.0}]]
+set decouple_x [expr {-1.2 - $decouple_w}]
 set decouple_y [snap [expr {$bank_y + 3 * $pitch_y + $unit_top + 2.6}]]
 set edge_x [snap [expr {$bank_x - 7.7}]]
 load ppf_quadrant -silent
