@@ -15,6 +15,13 @@ set first_res_l 11.805
 set second_res_l 10.345
 set bias_res_l 4.45
 
+# output spines and the grounded shield between them on the vertical axis
+# Each spine keeps one TopMetal1 space (1.64 um) from the shield, because an unshielded 2 um gap coupled
+# i_p to q_n and i_n to q_p by about 5 fF, which turned the core 3 degrees off quadrature.
+set output_x 2.5
+set output_w 2.0
+set shield_w 1.64
+
 # one quarter of the 45 um decoupling MIM in each quadrant
 set decouple_w 44
 set decouple_l 11.5
@@ -161,7 +168,7 @@ foreach bits $rows {
 
     # ground rail, MIM top plates and code tracks of the row
     rect m1 -4.6 [expr {$y0 - 1.9}] [expr {$width + 0.8}] [expr {$y0 - 1.5}]
-    rect m6 -0.3 [expr {$y0 + $strip_low}] [expr {$width + 4.0}] [expr {$y0 + $top}]
+    rect m6 -0.3 [expr {$y0 + $strip_low}] [expr {$width + 5.0 - $output_x}] [expr {$y0 + $top}]
     dict for {track bit} $used {
         lassign [lindex $tracks $track] low high
         rect m3 -4.6 [expr {$y0 + $low}] [expr {$width - 2.6}] [expr {$y0 + $high}]
@@ -177,12 +184,12 @@ foreach {bit x} $spine_x {
     rect m4 $x -4.0 [expr {$x + 0.4}] [expr {$height - 1.0}]
 }
 rect m1 [expr {$width + 0.2}] -1.9 [expr {$width + 0.8}] [expr {3 * $pitch_y - 1.5}]
-rect m6 [expr {$width + 2.0}] $strip_low [expr {$width + 4.0}] $height
+rect m6 [expr {$width + 5.0 - $output_x - $output_w}] $strip_low [expr {$width + 5.0 - $output_x}] $height
 save ppf_bank
 
 # quadrant: bank, filter slice, its quarter of the decoupling MIM
 # Drawn as the upper left quadrant, with the centre of the core at the origin.
-# The bank's right edge stays 1 um left of the axis whatever the pitch, so the spines and the link boxes keep their places.
+# The bank's phase spine stays output_x left of the axis whatever the pitch, so the spines and the link boxes keep their places.
 set bank_x [snap [expr {-8 * $pitch_x - 5.0}]]
 set bank_y 26.0
 set decouple_x [expr {-1.2 - $decouple_w}]
@@ -204,9 +211,11 @@ rect m1 -14.98 6.3 -14.02 7.93
 rect m1 -17.48 6.3 -17.02 7.87
 rect m1 -17.48 6.3 -6.5 6.9
 stack -6.9 6.4 -6.5 6.8 {via1 via2 via3 via4}
-rect m5 -7.0 6.2 -1.0 7.6
-rect via5 -2.6 6.4 -1.4 7.2
-rect m6 -3.0 5.6 -1.0 [expr {$bank_y + $strip_low}]
+set x1 [expr {-$output_x - $output_w}]
+set x2 [expr {-$output_x}]
+rect m5 -7.0 6.2 $x2 7.6
+rect via5 [expr {$x1 + 0.4}] 6.4 [expr {$x2 - 0.4}] 7.2
+rect m6 $x1 5.6 $x2 [expr {$bank_y + $strip_low}]
 
 # first stage node: both rsil and the first MIM bottom plate, down to the link box
 rect m1 -32.98 18.3 -4.6 18.8
@@ -311,6 +320,21 @@ rect via1 -24.0 -0.2 -23.6 0.2
 rect via1 23.6 -0.2 24.0 0.2
 rect m1 -24.0 -0.2 24.0 0.2
 
+# shield on the axis, tied to the ground spines at the first and last bank rows
+set half [expr {$shield_w / 2}]
+set shield_top [expr {$bank_y + 3 * $pitch_y + $top}]
+rect m6 -$half 5.0 $half $shield_top
+rect m6 -$half -$shield_top $half -5.0
+foreach sign {1 -1} {
+    foreach row {0 3} {
+        set y [expr {$sign * ($bank_y + $row * $pitch_y - 1.7)}]
+        rect m1 -4.8 [expr {$y - 0.2}] 4.8 [expr {$y + 0.2}]
+        stack -0.2 [expr {$y - 0.2}] 0.2 [expr {$y + 0.2}] {via1 via2 via3 via4}
+        rect m5 -0.6 [expr {$y - 0.6}] 0.6 [expr {$y + 0.6}]
+        rect via5 -0.4 [expr {$y - 0.4}] 0.4 [expr {$y + 0.4}]
+    }
+}
+
 # ports on metal, each at its place in all four quadrants as needed
 proc pin {name layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
@@ -320,10 +344,12 @@ proc pin {name layer x1 y1 x2 y2} {
 pin in_p metal4 -0.5 4.4 0.5 4.8
 pin in_n metal4 -0.5 -4.8 0.5 -4.4
 pin vcm metal1 -1.0 -0.2 1.0 0.2
-pin i_p metal6 -3.0 10.0 -1.0 12.0
-pin q_n metal6 1.0 10.0 3.0 12.0
-pin i_n metal6 1.0 -12.0 3.0 -10.0
-pin q_p metal6 -3.0 -12.0 -1.0 -10.0
+set x1 [expr {$output_x + $output_w}]
+set x2 $output_x
+pin i_p metal6 -$x1 10.0 -$x2 12.0
+pin q_n metal6 $x2 10.0 $x1 12.0
+pin i_n metal6 $x2 -12.0 $x1 -10.0
+pin q_p metal6 -$x1 -12.0 -$x2 -10.0
 pin gnd metal1 -4.8 30.0 -4.2 31.0
 pin gnd metal1 4.2 30.0 4.8 31.0
 pin gnd metal1 4.2 -31.0 4.8 -30.0
