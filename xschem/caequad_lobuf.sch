@@ -71,8 +71,8 @@ C {sg13g2_pr/rppd.sym} 400 600 0 0 {name=RLN w=4u l=2.9u model=rppd body=gnd spi
 T {204 ohm, pre-stage gain} 360 670 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 570 0 1 {name=l_RLN_P lab=vpre}
 C {lab_pin.sym} 400 630 0 1 {name=l_RLN_M lab=mid_n}
-C {sg13g2_pr/rppd.sym} 800 600 0 0 {name=RCM w=4u l=4.25u model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {0.29 kohm, output pair base 0.1 V below its collector} 760 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 600 0 0 {name=RCM w=4u l=4.9u model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {0.33 kohm common drop sets the output pair base} 760 670 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 570 0 1 {name=l_RCM_P lab=vcc}
 C {lab_pin.sym} 800 630 0 1 {name=l_RCM_M lab=vpre}
 C {sg13g2_pr/cap_cmim.sym} 1200 600 0 0 {name=CPRE model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
@@ -204,8 +204,8 @@ T {estimated wire load} 760 2470 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 2370 0 1 {name=l_Cwire_out_n_P lab=out_n}
 C {lab_pin.sym} 800 2430 0 1 {name=l_Cwire_out_n_M lab=gnd}
 T {output tail} -600 2700 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 2700 0 0 {name=RT2 w=4u l=1.1u model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {95 ohm hides mirror capacitance at 2f, keeps limiting} -40 2770 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 0 2700 0 0 {name=RT2 w=4u l=20u model=rsil body=gnd spiceprefix=X b=0 m=1}
+T {37 ohm hides mirror capacitance at 2f, keeps limiting} -40 2770 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 2670 0 1 {name=l_RT2_P lab=t2}
 C {lab_pin.sym} 0 2730 0 1 {name=l_RT2_M lab=d2}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 2700 0 0 {name=MT2 l=0.5u w=434u ng=62 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=100.8p ad=97.65p ps=476.8u pd=461.9u}
