@@ -39,10 +39,11 @@ def _checked(code, value):
 
 
 def trim(read, threshold):
-    """Binary search on the reading's sign; returns the code whose reading has the least magnitude.
+    """Search on the reading's sign; returns the code whose reading has the least magnitude.
 
     read(code) gives the detector voltage at that code. The ends are read first and must differ in sign by
-    at least threshold, which catches a dead detector or a missing LO.
+    at least threshold, which catches a dead detector or a missing LO. The sign change is then closed in by
+    secant steps while the readings left would still let a bisection finish, and by bisection otherwise.
     """
     if not threshold > 0:
         raise TrimError("the threshold must be positive")
@@ -61,14 +62,35 @@ def trim(read, threshold):
         raise TrimError(f"the ends differ by {abs(at_high - at_low):.3g}, under {threshold:.3g}: no LO or a dead detector")
     if at_low * at_high > 0:
         raise OutOfRange(f"both ends read the same sign ({at_low:.3g}, {at_high:.3g}): the zero is out of range", readings)
+    rising = at_high > at_low
 
-    # bisect on the sign
-    while high - low > 1:
-        middle = (low + high) // 2
-        if (reading(middle) > 0) == (at_low > 0):
-            low, at_low = middle, readings[middle]
+    def probe(code):
+        nonlocal low, high
+        if (reading(code) > 0) == rising:
+            high = code
         else:
-            high = middle
+            low = code
+
+    # close in on the sign change
+    neighbour = None
+    while high - low > 1:
+        if neighbour is None:
+            guess = low + (high - low) * readings[low] / (readings[low] - readings[high])
+            code = min(high - 1, max(low + 1, round(guess)))
+        else:
+            code = neighbour
+
+        # bisect instead when the readings left could not finish a bisection after this probe
+        if MOST_READINGS - len(readings) - 1 < math.ceil(math.log2(max(code - low, high - code))):
+            code, neighbour = (low + high) // 2, None
+            probe(code)
+            continue
+        probe(code)
+
+        # after a secant probe, try its neighbour on the side of the zero
+        neighbour = (code + 1 if low == code else code - 1) if neighbour is None else None
+        if neighbour is not None and not low < neighbour < high:
+            neighbour = None
 
     # keep the least magnitude, lower code on a tie
     code = min(readings, key=lambda key: (abs(readings[key]), key))

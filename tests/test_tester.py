@@ -19,6 +19,22 @@ def test_linear_curve_gives_known_code(zero):
     assert len(result.readings) <= MOST_READINGS
 
 
+@pytest.mark.parametrize("zero", [12.6, 14.3, 15.6, 16.2, 18.4])
+def test_linear_curve_near_the_centre_takes_four_readings(zero):
+    result = trim(linear(zero, 0.012), threshold=0.05)
+    assert result.code == round(zero)
+    assert len(result.readings) == 4
+
+
+@pytest.mark.parametrize("power", [3, 5, 7])
+def test_steep_curve_stays_within_the_readings(power):
+    # a curve that defeats the secant steps must still close in by bisection
+    for zero in (2.3, 9.6, 21.4, 28.7):
+        result = trim(lambda code: math.copysign(abs(code - zero) ** power, code - zero), threshold=0.05)
+        assert result.code == round(zero)
+        assert len(result.readings) <= MOST_READINGS
+
+
 def test_sign_flipped_curve():
     assert trim(linear(11.3, -0.02), threshold=0.05).code == 11
 
@@ -50,8 +66,9 @@ def test_numpy_scalar_readings(width):
                                               ("0.01", "not a number"), (True, "not a number"),
                                               (np.bool_(True), "not a number"), (1 + 0j, "not a number")])
 def test_garbled_reading_fails(garbled, message):
+    # garble every inner code, so the first reading after the ends is the bad one
     def read(code):
-        return garbled if code == 15 else 0.01 * (code - 12.5)
+        return garbled if 0 < code < 31 else 0.01 * (code - 12.5)
     with pytest.raises(TrimError, match=message):
         trim(read, threshold=0.05)
 
