@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 export PDK ?= ihp-sg13g2
 
-.PHONY: all deps netlists layout run test unit signoff clean
+.PHONY: all deps netlists layout run check-detector test unit signoff clean
 
 all: netlists
 
@@ -47,6 +47,12 @@ deps:
 
 run: deps netlists
 	signoff sim signoff/caequad.toml chain --corner typical
+
+# detector zero of the nominal die in the macro, against the detector_zero row
+check-detector: deps netlists
+	rm -rf build/check-detector
+	signoff sim signoff/caequad.toml pdzero --corner typical --samples 0 --out build/check-detector
+	$(PYTHON) -m caequad.nominal build/check-detector/spec/pdzero/typical/command.log signoff/caequad.limits.toml
 
 unit: deps
 	$(PYTHON) -m pytest -q tests
