@@ -169,7 +169,8 @@ class Chain:
         """Least |Vds| - |Vdsat| over the MOS that work in saturation (not switches, not diodes)."""
         margins = {}
         for name, (drain, gate, *_), model in self.mos:
-            if drain == gate or "mswitch" in name:
+            # the PPF's only MOS are trim switches, named by the extraction when the core is drawn
+            if drain == gate or name.startswith("xdut.xppf."):
                 continue
             device = f"@n.{name}.n{model}"
             values = self.spice.values(f"{device}[vds]", f"{device}[vdss]")

@@ -1,7 +1,7 @@
 # caequad PPF core
 
 # trim unit sizes (um), as in the trim unit schematic
-set unit_cap 1.14
+set unit_cap 1.15
 set unit_res_w 0.5
 set unit_res_l 6.0
 set switch_w 9.0

@@ -22,8 +22,8 @@ C {iopin.sym} 0 -150 3 0 {name=p1 lab=phase}
 C {ipin.sym} -80 0 0 0 {name=p2 lab=code}
 C {iopin.sym} 0 60 1 0 {name=p3 lab=gnd}
 C {lab_wire.sym} 70 -50 0 0 {name=l1 sig_type=std_logic lab=bottom}
-C {sg13g2_pr/cap_cmim.sym} 0 -100 0 0 {name=Cunit model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
-T {2.1 fF, smallest MIM, sets the LSB} 20 -110 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 0 -100 0 0 {name=Cunit model=cap_cmim w=1.15e-6 l=1.15e-6 m=1 spiceprefix=X}
+T {2.1 fF, the smallest square MIM that meets MIM.f, sets the LSB} 20 -110 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -20 0 0 0 {name=Mswitch l=0.45u w=9.0u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=4.05p ad=2.025p ps=19.80u pd=9.90u}
 T {its drain cap trims the step size} -40 40 0 1 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 120 0 0 0 {name=Rseries w=0.500e-6 l=6.000e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
