@@ -29,6 +29,10 @@ DECK = """* caequad whole macro
 
 .param vsup={vsup} flo=33g c4=1 c3=0 c2=0 c1=0 c0=0
 
+* KLU solves the transients 2.5 times faster than Sparse with the extracted core, to six digits of
+* the same reading. It breaks .noise, which no whole-macro bench runs.
+.option klu
+
 * supplies and bias reference
 vcc vcc 0 {{vsup}}
 vload vload 0 {{vsup}}
