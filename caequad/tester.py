@@ -43,7 +43,7 @@ def trim(read, threshold):
 
     read(code) gives the detector voltage at that code. The ends are read first and must differ in sign by
     at least threshold, which catches a dead detector or a missing LO. The sign change is then closed in by
-    secant steps while the readings left would still let a bisection finish, and by bisection otherwise.
+    secant steps, each held close enough to the middle that a bisection could still finish in the readings left.
     """
     if not threshold > 0:
         raise TrimError("the threshold must be positive")
@@ -71,26 +71,11 @@ def trim(read, threshold):
         else:
             low = code
 
-    # close in on the sign change
-    neighbour = None
+    # close in on the sign change by secant steps, each kept where a bisection could still finish after it
     while high - low > 1:
-        if neighbour is None:
-            guess = low + (high - low) * readings[low] / (readings[low] - readings[high])
-            code = min(high - 1, max(low + 1, round(guess)))
-        else:
-            code = neighbour
-
-        # bisect instead when the readings left could not finish a bisection after this probe
-        if MOST_READINGS - len(readings) - 1 < math.ceil(math.log2(max(code - low, high - code))):
-            code, neighbour = (low + high) // 2, None
-            probe(code)
-            continue
-        probe(code)
-
-        # after a secant probe, try its neighbour on the side of the zero
-        neighbour = (code + 1 if low == code else code - 1) if neighbour is None else None
-        if neighbour is not None and not low < neighbour < high:
-            neighbour = None
+        reach = 2 ** (MOST_READINGS - len(readings) - 1)
+        guess = round(low + (high - low) * readings[low] / (readings[low] - readings[high]))
+        probe(min(high - 1, low + reach, max(low + 1, high - reach, guess)))
 
     # keep the least magnitude, lower code on a tie
     code = min(readings, key=lambda key: (abs(readings[key]), key))

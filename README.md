@@ -58,11 +58,11 @@ Trim runs at 27 C and 2.5 V at the corner's process, so the slow corners share o
 
 | Block | Circuit | Current at typical |
 |---|---|---|
-| caequad_bias | sg13_hv_pmos mirror of the 100 uA reference into every block, and vcm (an HBT Vbe plus 0.6 V on rppd, about 1.38 V) for the PPF and the LO buffer bases | about 0.7 mA |
+| caequad_bias | sg13_hv_pmos mirror of the 100 uA reference into every block, and vcm (an HBT Vbe plus 0.6 V on rppd, about 1.35 V) for the PPF and the LO buffer bases | about 0.7 mA |
 | caequad_inbuf | cascode npn13G2 pair with 50 ohm rppd emitter degeneration, 100 ohm rppd termination, AC-coupled in and out, tank coil at the top level | about 6.0 mA |
-| caequad_ppf | two-stage RC-CR filter of rsil and cap_cmim (first stage fed RC-CR fashion, second stage staggered), four 5-bit banks; each bank unit is a 1.45 um cap_cmim in series with a 1.1 kohm rppd that an sg13_hv_nmos switch bridges, so a step turns the Q phase at nearly constant amplitude | none |
-| caequad_lobuf (x2) | pre-stage pair with rppd loads under a common-mode drop resistor, cascode output pair with a 350 ohm de-Q resistor across the coils; every HBT on an LO node is four instances | about 2.0 + 3.0 mA each |
-| caequad_pd | two Gilbert multipliers with swapped ports and summed collectors, four instances per device, quad drive delayed by 230 ohm to match the transconductor port | about 1.35 mA |
+| caequad_ppf | two-stage RC-CR filter of rsil and cap_cmim (first stage fed RC-CR fashion, second stage staggered) and four 5-bit banks of the trim unit caequad_ppf_unit, drawn as one array per bit and bank; each unit is a 1.15 um cap_cmim in series with a 3.5 kohm rppd that a 9 um sg13_hv_nmos switch bridges, so a step turns the Q phase at nearly constant amplitude | none |
+| caequad_lobuf (x2) | pre-stage pair with rppd loads under a common-mode drop resistor, cascode output pair with a 350 ohm de-Q resistor across the coils and a 37 ohm rsil between its tail and a half-length mirror, so the tail stays high at 2f; every HBT on an LO node is four instances | about 2.0 + 3.0 mA each |
+| caequad_pd | two Gilbert multipliers with swapped ports and summed collectors, four instances per device; quad drive delayed by 330 ohm wide rppd strips, 200 ohm rppd in each tail and 19 fF at each transconductor base keep the LO outputs' 2f common mode out of the zero | about 1.35 mA |
 | caequad_tia | matched sg13_hv_pmos sources feed the detector collectors; sg13_hv_pmos common-gate devices boosted by an NPN pair carry the difference into 1.5 kohm rppd loads | about 1.7 mA |
 
 ## Ports
@@ -73,53 +73,69 @@ Trim runs at 27 C and 2.5 V at the corner's process, so the slow corners share o
 | lo_p, lo_n | input | 0 dBm available from 100 ohm differential | 100 ohm on-chip termination, AC-coupled inside |
 | ibias | input | 100 uA drawn out of the pin by the bench | reference current for every block |
 | code4 to code0 | input | 0 or vcc, static | Q trim, binary, code4 is the MSB, code 16 is the balanced filter |
-| i_p, i_n, q_p, q_n | output | at least 250 mV peak differential per phase | DC-coupled to a mixer switching quad; i_p - i_n leads q_p - q_n by 90 degrees (I = cos, Q = sin) |
+| i_p, i_n, q_p, q_n | output | at least 250 mV peak differential per phase | DC level vcc through the output coils; i_p - i_n leads q_p - q_n by 90 degrees (I = cos, Q = sin) |
 | pd_p, pd_n | output | differential DC, about 5 mV per code near the zero | to the transceiver's monitor ADC, 0.5 pF per pin |
 
-The coils (spice/coil.spice) sit at the top level, outside the core: one on each input buffer collector and one on each LO output, each an inductor with a series resistor that gives Q = 10 at 33 GHz.
+The outputs sit at vcc, so the mixer's switching quad must be AC-coupled and bias its own bases at least 0.3 V below its collectors at every corner, as the benches' quad does (0.7 V below its supply through rppd, collectors 0.2 V below). A quad whose bases sit at vcc runs in soft saturation, which inflates its capacitance and its mismatch on the LO nodes.
+
+The coils (spice/coil.spice) sit at the top level, outside the drawn core: one on each input buffer collector (250 pH), one on each PPF output returned to vcm (210 pH, which tunes out the LO buffer base, a bank and the core's extracted wiring) and one on each LO output (310 pH). Each is an inductor with a series resistor that gives Q = 10 at 33 GHz.
 
 ## Trim at test
 
-The tester procedure is `caequad/tester.py`. It reads the detector voltage (the mean of pd_p - pd_n over whole LO periods after 3 ns) at codes 0 and 31 first, and fails when both readings have the same sign, when they differ by less than 20 mV (no LO or a dead detector), or when a reading is not a finite number. It then bisects on the sign of the reading, with at most 8 readings in all, and returns the code whose reading has the least magnitude. Trim runs once at 27 C and 2.5 V, and the code is held afterwards across supply and temperature.
+The tester procedure is `caequad/tester.py`. It reads the detector voltage (the mean of pd_p - pd_n over whole LO periods after 3 ns) at codes 0 and 31 first, and fails when both readings have the same sign, when they differ by less than 20 mV (no LO or a dead detector), or when a reading is not a finite real number (NaN, an infinity or no number at all; numpy scalars of any width are accepted). It then closes in on the sign change by secant steps, each held close enough to the middle of the bracket that a bisection could still finish, so it never takes more than 8 readings in all. A die whose zero lies near the middle of the range trims in 4 or 5 readings. It returns the code whose reading has the least magnitude. Trim runs once at 27 C and 2.5 V, and the code is held afterwards across supply and temperature.
 
 ## Using it
 
-You need the IHP SG13G2 PDK in `$PDK_ROOT/ihp-sg13g2`, ngspice 45, xschem, Python 3.11 with numpy and scipy (scipy comes from PyPI), and the sign-off command `signoff`, which the project needs and does not contain. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off.
+You need the IHP SG13G2 PDK in `$PDK_ROOT/ihp-sg13g2`, ngspice 45, xschem, Magic, a Python in `$PYTHON_EXE` with the klayout module (for the kit's PCells), Python 3.11 with numpy, scipy and pytest, and the sign-off command `signoff`, which the project needs and does not contain. `make` checks the tools and names any that is missing, and installs numpy, scipy and pytest from PyPI when they are absent. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off.
 
 | Command | What it does |
 |---|---|
 | `make` | netlists the xschem leaf cells into build/xschem |
+| `make layout` | draws the PPF core with Magic into build/layout/caequad_ppf.gds |
 | `make run` | trims the typical die through the tester procedure and prints its table (the chain bench at the typical corner) |
+| `make check-detector` | the nominal die's in-context detector zero against the detector_zero limit (the unswapped-detector fault's check) |
 | `make test` | runs the unit tests, then `signoff run` on every configuration in signoff/ |
 
-`.ci/run` installs the Python packages, prints the open items and calls `make test`.
+`.ci/run` checks the tools, installs the Python packages, prints the open items and calls `make test`.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells: caequad_bias, caequad_inbuf, caequad_ppf, caequad_lobuf, caequad_pd, caequad_tia |
+| xschem/ | leaf cells: caequad_bias, caequad_inbuf, caequad_ppf (with its trim unit caequad_ppf_unit), caequad_lobuf, caequad_pd, caequad_tia |
 | spice/ | the hand-written top level (caequad) and the coil model |
-| benches/ | plain ngspice decks (trim, noise, tia) and the bench loads (mixer quad) |
-| caequad/ | tester procedure, LO measurements, the ngspice pipe-mode driver, and the command benches chain, mc (chain --mc) and pdzero |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | unit tests of the tester procedure and the measurements |
-| doc/ | design review table and design failures |
+| benches/ | plain ngspice decks (trim, ppf, noise, tia) and the bench loads (mixer quad) |
+| caequad/ | tester procedure, LO measurements, the ngspice pipe-mode driver, the command benches chain, mc (chain --mc) and pdzero, and the nominal detector check |
+| layout/ | the Magic script of the PPF core, the kit PCells it reads, and the script that draws its picture |
+| signoff/ | the sign-off configurations (caequad, ppf), the locked limits and the pending list |
+| tests/ | unit tests of the tester procedure and the measurements, own cases and the planted faults |
+| doc/ | design review table, design failures and the layout picture |
 
 ## Benches
 
 | Bench | Kind | What it does |
 |---|---|---|
-| chain | command | Whole macro with its coils, two mixer quads and the ADC load. Trims at 27 C and 2.5 V at the corner's process, then evaluates 28, 30, 32, 33, 34, 36 and 38 GHz at the corner's supply and temperature with the code held. Trim and evaluation share one ngspice process and one mismatch draw; the temperature is set and checked before every analysis, and the first operating point is repeated at the end. |
+| chain | command | Whole macro with its coils, two mixer quads and the ADC load, the PPF core extracted from its layout. Trims at 27 C and 2.5 V at the corner's process, then evaluates 28, 30, 32, 33, 34, 36 and 38 GHz at the corner's supply and temperature with the code held. Trim and evaluation share one ngspice process and one mismatch draw; the temperature is set and checked before every analysis, and the first operating point is repeated at the end. It also prints the in-situ detector zero and the trimmed phase at the trim conditions, the compression of each LO buffer stage and the mixer quads' worst Vbc. |
 | mc | command | The same flow at 33 GHz for the 20 mismatch samples. |
-| pdzero | command | LO buffers driven in quadrature at 90 +- 2 degrees through the PPF's output impedance, detector and TIA; the zero is interpolated in the phase measured at the detector pins. |
-| trim | deck | AC at the bias point over codes 0 to 31, phase at the LO buffer bases. |
+| pdzero | command | The detector zero in the macro's own context: the whole macro as chain drives it, at the trim conditions, read at code 16 and then one code past the predicted zero until two readings bracket it (at most 4). The output phase comes from the same transients, and the zero is interpolated to the zero reading. |
+| trim | deck | AC at the bias point over codes 0 to 31, phase at the LO buffer bases; prints the largest step at 33 GHz (the row) and at 28 and 38 GHz. |
+| ppf | deck (signoff/ppf.toml) | The PPF core alone between the real input buffer with its coils and the two LO buffers with the PPF output coils and mixer quads; the largest Q trim step at 33 GHz over codes 0 to 31, on the extracted core. |
 | noise | deck | .noise at the bias point at 33 GHz. Each contribution is referred to the carrier at its own node (input buffer and PPF at the LO buffer base, the LO buffer at its output), so the limiting buffers' small-signal gain does not inflate the upstream part. The figure is an estimate. |
 | tia | deck | Loop gain of the TIA's local feedback by Middlebrook's double injection. |
 
+## Layout
+
+The PPF core with its four banks is the one drawn block, written by `layout/caequad_ppf.tcl` in Magic from the kit's KLayout PCells (`make layout`). The four quadrants are mirrored about both axes (I+ upper left, Q- upper right, I- lower right, Q+ lower left). Every quadrant carries the same link box, crossed in the Q quadrants and straight (the dummy) in the I quadrants, so that every phase sees the same wiring, and the MSB rows sit in the same place in every bank. A grounded TopMetal1 shield runs on the vertical axis between the output spines. Without it the extracted core sat 2.8 to 3.4 degrees from quadrature at code 16. Extraction gives capacitance only, so the symmetry and the dummy crossing are reported here, not credited.
+
+![PPF core](doc/caequad_ppf_layout.png)
+
+LAYOUT_FIGURES
+
 ## Open items
 
-`signoff/pending` lists every row not met and every part not built yet, with the best figure so far. CI prints it. Besides the missed rows above, the PPF core is not drawn yet, so no figure comes from an extracted layout and the chain bench does not yet read the extracted PPF. The Verilog-A model and its bench are not built. Of the three planted faults of the plan, the PPF fault (MSB of the Q banks built to the bit-3 count, tests/faults/ppf_msb_count.patch) is planted and caught by trim_step; the unswapped detector waits for a detector_zero row that passes, and the layout fault for the drawn PPF.
+`signoff/pending` lists every row not met and every part not built yet, with the best figure so far, and CI prints it. The missed rows are detector_zero and trim_range_mismatch (see Results and doc/failures.md). The Verilog-A model and its bench are not built, so model_agreement is open and the PPF fault's second catch waits for them. The unswapped-detector fault is planted and caught by the nominal die's in-context zero (`make check-detector`) rather than by the detector_zero row, because that row fails on the clean design. The macro has no on-chip logic, so it has no OpenROAD flow, no logic bench and no logic fault.
+
+Crossed corners outside the locked five were run once with the short benches (tia, trim, noise, and pdzero on the nominal die) at: ss and wcs at -40 C and 2.63 V; ff and bcs at 85 C and 2.38 V; ss MOS with wcs HBT and bcs res and cap at -40 and 85 C and 2.38 V; ff MOS with bcs HBT and wcs res and cap at -40 and 85 C and 2.63 V. The TIA kept at least 63 degrees of phase margin, the noise estimate stayed at or below -147.0 dBc/Hz, and the nominal die's in-context detector zero stayed within 0.19 degree (pdzero works at the trim conditions, so only the process crossing moves it). The trim step missed once, 0.374 degree against 0.35 with ff MOS, bcs HBT, wcs res and cap at 85 C, where fast switches meet the highest filter RC (0.25 to 0.34 degree at the other five crossings). That case stays listed in signoff/pending. The chain bench was not run at the crossings, because one run costs 15 to 25 CPU-minutes.
 
 ## CPU time
 
