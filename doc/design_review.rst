@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each
 finding below was worked as a concrete case by hand. The table gives the failing case, its severity, the
 fix taken into the design, and the test or run in this project that covers it. A second reading of the plan
-against the specification added R12 and R13.
+against the specification added R12 and R13. The first cut was then read against its own measured results,
+which added R14 to R21.
 
 .. list-table::
    :header-rows: 1
@@ -80,3 +81,43 @@ against the specification added R12 and R13.
      - The phase order of I and Q was never fixed, and a detector zero at either +90 or -90 degrees satisfies every row.
      - i_p - i_n leads q_p - q_n by 90 degrees. The chain and mismatch benches use the signed phase and fail on the reversed order. The model bench must do the same.
      - ``tests/test_measure.py`` (reversed order fails); chain and mc
+   * - R14
+     - serious
+     - In the whole macro the detector's zero sat about 0.7 degree from quadrature, so trim took the typical die from -0.32 to +0.71 degree, while the detector bench, driven by equal-amplitude ideal sources, put the mean zero at -0.09 degree. The swapped-port sum cancels port skew only for equal I and Q amplitudes.
+     - The detector zero is measured in the macro's own context: the whole macro at two codes around the zero, with the output phase from the same transients. The mechanism is removed in the detector rather than calibrated.
+     - row detector_zero (pdzero in context); chain prints the in-situ zero and the post-trim phase at the trim conditions
+   * - R15
+     - serious
+     - The bench's mixer quads had their bases at vcc and their collectors 0.2 V lower, so they ran in soft saturation, which inflated their capacitance and its mismatch, the largest part of the 2.45 degree pre-trim sigma.
+     - The quads are AC-coupled from the LO outputs and bias their own bases 0.7 V below their supply, as a mixer would. They keep their mismatch.
+     - chain and mc print the quads' worst Vbc
+   * - R16
+     - serious
+     - The nominal die trimmed four codes off centre, leaving +2.4 and -5.0 degrees of range, so 4 of 20 seeds fell outside.
+     - Re-centre the nominal trim and hold the step near one value at every corner, so that 31 steps span about +-5 degrees. The pre-trim sigma must fall to about 1.5 degrees.
+     - rows trim_range and trim_range_mismatch; mc prints ``pretrim_deg`` and the trimmed code
+   * - R17
+     - serious
+     - A coil at each PPF output recovers about 4.5 dB of gain, but with the first-cut bank it more than doubles the trim step and spreads it over corners and over the band.
+     - The bank unit shrinks to about 0.45 of the first cut's, no range is credited to the coil, and the step is printed at 28, 33 and 38 GHz at every corner.
+     - rows trim_step and ppf_trim_step; trim prints the step at 28 and 38 GHz
+   * - R18
+     - serious
+     - The LO buffer compressed the amplitude error only 1.6 times at slow_hot and 38 GHz, one tanh stage's worth, because the output stage's tail was grounded at 2f by the mirror's capacitance.
+     - The output stage gets its tail impedance back at 2f, and the chain prints the compression of each stage.
+     - rows amp_imbalance, irr_band and swing; chain prints the compression per stage
+   * - R19
+     - serious
+     - More detector instances, a cascoded transconductor or DC-coupled quads do not fit the supply or the power: 36 instances per device starve every instance, a cascode leaves the tail no headroom at slow_cold, and DC-coupled quads saturate.
+     - Act on the mechanism. The quad port sat behind 225 ohm at omega R C of about 2, where its phase moves 0.48 degree per fF, so a capacitive divider on both ports turns area mismatch into amplitude error instead.
+     - row detector_zero (20 seeds)
+   * - R20
+     - moderate
+     - A lower output node resistance cuts the mixer's share of the pre-trim spread but costs swing, and 0.6 of the first cut's resistance needs 51 to 53 mW.
+     - The quad bias (R15) is fixed first and power is found elsewhere before swing is traded.
+     - rows power and swing; mc prints ``pretrim_deg``
+   * - R21
+     - moderate
+     - The noise estimate passed by 0.2 dB at fast_cold, and a coil at the PPF output adds about 0.5 dB to the filter's part. The detector bench's fixed PPF stand-in stops matching once the coil is added.
+     - The noise deck is rerun at every corner after the gain change, and the detector bench drives the whole macro, so no stand-in is left.
+     - row noise_floor_est

@@ -28,6 +28,11 @@ Each failure met while building caequad, with its cause and the fix. Figures com
 - **A larger switched MIM gave no more range.** With a 2 um unit and a 16 um switch the range was still -1.76 to +1.23 degrees and the loss rose 4 dB, because the off bank's own capacitance loads the Q node. A pure capacitance trim over +-4.8 degrees also gives steps that vary 1.5 times or more, because it changes the node's magnitude rather than turning its phase. The unit is now a 1.45 um MIM in series with a 1.1 kohm rppd that the switch bridges, so switching a unit on adds capacitance and removes conductance at nearly constant amplitude. The steps vary 1.2 times, the Q amplitude moves 0.07 to 0.14 dB per degree, and the cell has three devices instead of six.
 - **LSB held below 0.30 degree.** The slow_cold steps run 1.27 times the typical mean (the switch resistance drops in the cold while rppd and MIM are high at wcs), so the 0.35 degree limit there caps the typical LSB at about 0.26 degree and the range at about -4.0 to +3.4 degrees.
 - **The bank costs loss.** The bypassed units raise the filter loss by 1.8 dB at typical, to about 13.6 dB.
+- **The wire estimates blocked LVS.** LVS refuses ideal elements, so the four 4 fF wire loads left the PPF schematic when the core was drawn. The drawn core's extraction now carries the wiring.
+- **Netlist cut off after a subcircuit.** xschem writes a blank line after a child subcircuit, which the netlist check took for a cut-off file. Blank lines are dropped.
+- **Smallest MIM under the area rule.** A 1.14 um square cap_cmim has 1.2996 um2, under the 1.30 um2 of rule MIM.f. The unit is 1.15 um square in the schematic and the layout now.
+- **Output coupling broke quadrature.** With each bank's output spine on TopMetal1 2 um from the other side's across the vertical axis, i_p coupled to q_n and i_n to q_p by 4.82 fF each, and the extracted core sat 2.8 to 3.4 degrees from quadrature at code 16. A grounded TopMetal1 shield between the spines cuts the coupling to 0.015 fF and the error to at most 0.2 degree. Magic extracts sidewall coupling only within 8 um, so more spacing alone would have hidden the coupling rather than removed it.
+- **Stale cells in a fault build.** Magic loaded the clean build's .mag files from the output folder, so the faulted layout held an extra unit. The script deletes its own .mag files first.
 
 - **Input pair tail short of headroom after degeneration.** The 50 ohm emitter resistors left the tail 0.13 V over Vdsat at slow_cold. The mirror moved to L = 0.5 um, and the cascode and base bias were raised.
 - **Pre-stage tail short of headroom at 2 mA.** The series resistor to the mirror left 0.02 to 0.13 V over Vdsat. It was cut from 115 to 77 ohm.
@@ -40,6 +45,21 @@ Each failure met while building caequad, with its cause and the fix. Figures com
 - **Port delay cut the gain.** At 33 GHz the transconductor-to-quad delay was 82 degrees and the gain fell to 2 uA/deg. A 230 ohm resistor in each quad drive delays it to match.
 - **Zero spread from full drive on the transconductors.** Full LO drive gave a zero sigma of about 0.9 degree; an 18 fF coupling capacitor brought it to 0.43 degree with ideal sources.
 - **Detector zero over the limit.** The 20-seed pdzero run gives a sigma of 0.79 degree and a worst sample of 1.60 degrees against 0.7. HBT area mismatch dominates: 1 fF of base-collector capacitance on one transconductor moves the zero 0.54 degree. A polarity-select prototype cut the sigma only to 0.63 degree because the dominant errors flip sign with polarity. Open.
+- **The detector bench missed the zero in context.** Driven from equal ideal sources, the detector zeroed at -0.09 degree, while in the macro the nominal die zeroed at +0.62 degree (code 19.65 instead of 16). The LO outputs carry 2f common mode that differs between I and Q (19 mV on I, 22 mV on Q), and the 600 um tail MOS grounds the tail at 2f, so that common mode modulates the transconductor gain. A 200 ohm rppd in each tail and 19 fF MIM shunts at the transconductor bases bring the nominal zero to +0.19 degree. pdzero now drives the whole macro.
+- **Narrow quad delay resistors.** The 1 um by 0.6 um rppd strips (224 ohm) in the quad drive were the largest passive share of the zero's spread; in one seed that resistor's mismatch alone gave +0.62 degree. They are 8 um by 10 um (about 330 ohm) now, which also cuts the port skew, so the zero moves 0.07 degree per 2 percent of Q amplitude instead of 0.17.
+- **Emitter degeneration per unit.** Degeneration of 0.8 to 1.6 kohm per transconductor unit removed the systematic zero (0.02 to 0.17 degree) but raised the sigma to 0.75 to 1.0 degree over 6 seeds, because omega RE Cpi is about 1 and the phase follows RE and Cpi mismatch. Dropped.
+- **MIM shunt on the quad bases.** It gave no better spread and raised the conductance on each LO pin from 3.1 to 5.6 mS. Dropped.
+- **Early reading window.** Reading at 2.0 to 2.5 ns matched the nominal zero within 0.001 degree and saved 32 percent of the CPU time, but mismatch samples carry an offset that settles with the detector's coupling in about 1 ns and moved one sample by 0.2 degree. Readings stay at 3.0 to 3.5 ns. A 2 ps step saved no CPU time.
+- **TIA deck kept the other side's margin.** A failed meas inside the side loop left pm_deg at the first side's value. Every measure is cleared and checked now, and a missing crossing prints an error and no figure.
+- **Detector zero still over the limit in context.** Three recorded attempts on the row: the first cut (worst 1.73 degree, sigma 0.90, detector driven from ideal sources), the polarity-select prototype (sigma 0.63), and the in-context run with tail resistors, wide delay strips and transconductor shunts (worst 1.71 degree, mean +0.21, sigma 0.82, 20 seeds). The detector alone, replayed from recorded LO waveforms, spreads 0.55 degree (HBT 0.34, MOS 0.1, passives about 0.45 before the wide strips). The rest is probably the quads' Vbe offset turning into a duty-cycle DC current at only about 131 mV of quad drive. Open: null the port skew (about 420 ohm by trend), more quad drive, or polarity select on the quad side.
+
+## LO gain path
+
+- **Loss of the loaded filter.** The LO buffer bases saw only 66 to 82 mV, so the buffers compressed the amplitude error 1.6 times at slow_hot and 38 GHz, and irr_band (31.8 dB), amp_imbalance (0.44 dB) and swing (228 mV) missed there. A coil from each PPF output to vcm tunes out the buffer base, a bank and the wiring, and brings the filter loss at 33 GHz from 14.2 dB to 7 to 9 dB.
+- **Coil doubled the trim step.** With the first-cut unit (1.45 um MIM, 1.1 kohm) and the coil, the minimum MIM stepped 0.205 to 0.294 degree over corners and only 0.09 degree at 28 GHz. The unit is now a 1.15 um MIM with a 3.5 kohm rppd (omega R C about 1.5, past the loss peak) and a 9 um switch, which sets the step and holds the corner spread near 1.2 times.
+- **Coil detuned by the wiring.** Taking the 4 fF wire estimates out of the schematic pushed the slow_hot step to 0.371 degree with a 220 pH coil, and the drawn core's 34 fF per output then pulled the resonance down again. With the extracted core, 210 pH gives steps of 0.27 to 0.33 degree over the five corners; 160 to 180 pH would recover about 1 dB more gain but steps up to 0.43 degree.
+- **Raised pre-stage load.** A shorter common-mode drop resistor, to give the output tail headroom, lifted the interstage node by 0.14 V, took the pre-stage Vce to 1.548 V (fast_hot) and 1.565 V (fast_cold) and the output pair's Vbc to 0.43 V, for little compression. It was reverted. The half-length tail mirrors, which halve their drain capacitance at 2f, were kept.
+- **Compression short of the target.** The compression at slow_hot and 38 GHz is 4.1 times (1.54 from the pre-stage, 2.67 from the output stage) on the schematic core, against the 5 aimed at. The pre-stage load rolls off at 38 GHz. A run with ideal tails reached only 4.6 at the old 106 mV base, so more tail impedance alone cannot close it. amp_imbalance still passes there.
 
 ## Whole macro
 
@@ -49,3 +69,5 @@ Each failure met while building caequad, with its cause and the fix. Figures com
 - **Test sources that start at their peak.** Sources starting at their peak charge coupling capacitors away from the operating point and leave a drift of several nanoseconds. Bench sources start at their mean.
 - **A repeated operating point failed after a transient.** The transient's save list persists in one ngspice process, so the final operating point lacked its nodes. The benches save those nodes too.
 - **Breakpoints persist across resume.** A `stop when time > t` stays armed, so a resumed transient stopped at once. Continuing one transient across trim readings was dropped, because a reading still needs about 3 ns for the TIA to settle after a code change.
+- **Extracted core doubled the CPU time.** With the drawn core's capacitance the whole-macro transient ran 2.5 times slower with ngspice's default Sparse solver (305 s against 119 s for one reading). The whole-macro benches use KLU now, which gives the same reading to six digits. The noise deck keeps Sparse, because KLU breaks .noise.
+- **Bisection took 7 readings.** Every die paid 7 readings of 3.5 ns. The tester now takes secant steps, each held close enough to the middle that a bisection could still finish, so a die near the middle of the range trims in 4 or 5 readings and none takes more than 8.
