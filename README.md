@@ -14,45 +14,50 @@ caequad is a Ka-band quadrature LO generator hard macro on IHP SG13G2. It turns 
 
 ## Results
 
-Every figure below is from the schematic (transistors and the kit's passives, with estimated wire loads, coils as lumped models with Q = 10). Nothing is drawn yet, so no figure comes from an extracted layout, and the Verilog-A model is not built yet.
+Every figure below comes from the schematic transistors with the PPF core extracted from its layout (capacitance only), coils as lumped models with Q = 10, and the mixer quads and ADC pins as loads, unless the row says otherwise. The Verilog-A model is not built yet, so no figure comes from the model.
 
-The figures come from the `signoff run signoff/caequad.toml` that CI makes, over the five corners of the limits file (typical, slow_cold, slow_hot, fast_hot, fast_cold) with 20 fixed-seed mismatch samples at typical; the bench named in each row made the figure.
+The figures come from the `signoff run signoff/caequad.toml` and `signoff run signoff/ppf.toml` of the final CI run (a fresh clone, `.ci/run` with an empty HOME), over the five locked corners (typical, slow_cold, slow_hot, fast_hot, fast_cold) with 20 fixed-seed mismatch samples at typical. The bench named in each row made the figure.
 
 | Row | Limit | Result | Where | Bench | Status |
 |---|---|---|---|---|---|
-| IRR at 33 GHz after trim, typical (function_typ) | at least 34 dB | 40.0 dB | typical | chain | met |
-| IRR at 33 GHz after trim, every corner (function) | at least 34 dB | 39.7 to 45.7 dB | worst at fast_hot | chain | met |
-| IRR after trim, 28 to 38 GHz (irr_band) | at least 34 dB | 31.8 dB | slow_hot | chain | missed |
-| IRR after trim, mismatch run (irr_mismatch) | at least 32 dB | 31.95 dB worst (sample 20); samples 5, 6, 10 and 18 fail trim and read 33.2 to 43.7 dB at the nearer end code | typical, 20 seeds | mc | missed |
-| Amplitude imbalance after trim (amp_imbalance) | at most 0.25 dB | 0.44 dB (0.05 to 0.20 dB elsewhere) | slow_hot | chain | missed |
-| Detector zero (detector_zero) | at most 0.7 deg | 1.73 deg worst, sigma 0.90 deg | typical, 20 seeds | pdzero | missed |
-| Largest trim step (trim_step) | at most 0.35 deg | 0.319 deg | slow_cold | trim | met |
-| Code margin (trim_range) | at least 1 code | 11 codes | typical | chain | met |
-| Code margin, mismatch run (trim_range_mismatch) | at least 1 code | 0 codes for 4 of 20 samples (3 to 15 for the rest) | typical, 20 seeds | mc | missed |
-| Swing at 38 GHz (swing) | at least 250 mV | 228 mV (313 to 391 mV elsewhere) | slow_hot | chain | missed |
-| Largest HBT Vce with swing (vce) | at most 1.5 V | 1.44 V | fast_cold | chain | met |
-| Noise floor estimate (noise_floor_est) | at most -146 dBc/Hz | -146.2 dBc/Hz | fast_cold | noise | met (estimate) |
-| Power with the LO at 33 GHz (power) | at most 50 mW | 48.1 mW | typical | chain | met |
-| TIA phase margin (tia_phase_margin) | at least 45 deg | 67.1 deg | slow_cold | tia | met |
+| IRR at 33 GHz after trim, typical (function_typ) | at least 34 dB | 45.8 dB | typical | chain | met |
+| IRR at 33 GHz after trim, every corner (function) | at least 34 dB | 44.5 to 56.6 dB | worst at slow_cold | chain | met |
+| IRR after trim, 28 to 38 GHz (irr_band) | at least 34 dB | 36.5 dB (44.3 to 48.5 dB elsewhere) | slow_hot, 38 GHz | chain | met |
+| IRR after trim, mismatch run (irr_mismatch) | at least 32 dB | 28.9 dB worst (sample 12, amplitude error 0.60 dB at code 30); samples 4 and 5 read 30.8 and 30.6 dB with 0.49 dB of amplitude error; 16 samples at 36.9 dB or better | typical, 20 seeds | mc | missed |
+| Amplitude imbalance after trim (amp_imbalance) | at most 0.25 dB | 0.259 dB (0.04 to 0.09 dB elsewhere) | slow_hot, 38 GHz | chain | missed |
+| Detector zero (detector_zero) | at most 0.7 deg | 1.40 deg worst (sample 20), mean +0.32, sigma 0.66, 7 of 20 over the limit; nominal die +0.16 deg | typical, 20 seeds | pdzero | missed |
+| Largest trim step (trim_step) | at most 0.35 deg | 0.327 deg (0.269 to 0.317 elsewhere) | slow_hot | trim | met |
+| Largest trim step, core alone (ppf_trim_step, signoff/ppf.toml) | at most 0.35 deg | 0.268 deg (0.233 to 0.261 elsewhere), extracted, from a run before the unit became 1.15 um square (not rerun in the final CI, see below) | slow_cold | ppf | met |
+| Code margin (trim_range) | at least 1 code | 14 codes (15 at the fast corners) | typical, slow corners | chain | met |
+| Code margin, mismatch run (trim_range_mismatch) | at least 1 code | 0 codes for samples 7, 8 and 20, whose zero lies beyond the code range; 1 to 15 codes for the rest | typical, 20 seeds | mc | missed |
+| Swing at 38 GHz (swing) | at least 250 mV | 296 mV (357 to 422 mV elsewhere) | slow_hot | chain | met |
+| Largest HBT Vce with swing (vce) | at most 1.5 V | 1.483 V | fast_cold | chain | met |
+| Noise floor estimate (noise_floor_est) | at most -146 dBc/Hz | -147.6 dBc/Hz (-148.4 to -149.3 elsewhere) | fast_cold | noise | met (estimate) |
+| Power with the LO at 33 GHz (power) | at most 50 mW | 47.9 mW | typical | chain | met |
+| TIA phase margin (tia_phase_margin) | at least 45 deg | 64.9 deg (74.6 to 97.4 elsewhere) | slow_cold | tia | met |
 | Model against transistors (model_agreement) | at most 0.3 deg | not built | | model | open |
-| IRR over the band, stretch | at least 40 dB | 31.8 dB | slow_hot | chain | printed only |
-| Noise floor, stretch | at most -152 dBc/Hz | -146.2 dBc/Hz | fast_cold | noise | printed only |
+| IRR over the band, stretch | at least 40 dB | 36.5 dB | slow_hot | chain | printed only |
+| Noise floor, stretch | at most -152 dBc/Hz | -147.6 dBc/Hz | fast_cold | noise | printed only |
 
-Pre-trim and review figures from the same run (schematic):
+Pre-trim and review figures from the same run:
 
 | Figure | typical | slow_cold | slow_hot | fast_hot | fast_cold |
 |---|---|---|---|---|---|
-| trimmed code | 20 | 17 | 17 | 20 | 20 |
-| pre-trim phase error at 33 GHz, code 16 (deg) | 0.32 | 0.15 | 0.15 | 0.19 | 0.19 |
-| worst phase error over the band after trim (deg) | 0.87 | 0.21 | 0.43 | 0.75 | 1.35 |
-| worst amplitude error at the LO buffer bases (dB) | 0.61 | 0.68 | 0.72 | 0.62 | 0.79 |
-| least LO buffer base amplitude (mV peak differential) | 74 | 66 | 68 | 82 | 81 |
-| largest HBT Vbc with swing (V) | 0.25 | 0.25 | 0.24 | 0.25 | 0.30 |
-| reading's settling error (LSB) | 0.39 | 0.45 | 0.45 | 0.30 | 0.30 |
-| least MOS Vds - Vdsat at the corner's conditions (mV) | 124 | 181 | 103 | 71 | 139 |
-| supply power (mW) | 48.1 | 43.9 | 44.8 | 52.4 | 51.7 |
+| trimmed code (readings taken) | 17 (5) | 17 (5) | 17 (5) | 16 (4) | 16 (4) |
+| pre-trim phase error at 33 GHz, code 16 (deg) | 0.09 | 0.16 | 0.16 | 0.06 | 0.06 |
+| in-situ detector zero at the trim conditions (deg) | +0.17 | +0.10 | +0.10 | +0.19 | +0.19 |
+| phase at the trimmed code, trim conditions (deg) | +0.21 | +0.15 | +0.15 | +0.06 | +0.06 |
+| worst phase error over the band after trim (deg) | 0.21 | 0.38 | 0.14 | 0.48 | 0.41 |
+| worst amplitude error at the LO buffer bases (dB) | 0.79 | 0.78 | 0.79 | 0.80 | 0.63 |
+| least LO buffer base amplitude (mV peak differential) | 117 | 99 | 108 | 133 | 122 |
+| compression at 38 GHz, pre-stage x output stage | 2.07 x 3.52 | 1.86 x 3.69 | 1.41 x 2.15 | 2.21 x 3.34 | 4.02 x 3.48 |
+| largest HBT Vbc with swing (V) | 0.25 | 0.27 | 0.24 | 0.25 | 0.35 |
+| largest mixer quad Vbc with swing (V) | -0.23 | -0.29 | -0.35 | -0.18 | -0.13 |
+| reading's settling error (LSB) | 0.35 | 0.44 | 0.44 | 0.27 | 0.27 |
+| least MOS Vds - Vdsat at the corner's conditions (mV) | 123 | 74 | 113 | 71 | 138 |
+| supply power (mW) | 47.9 | 43.1 | 44.2 | 52.7 | 52.0 |
 
-Trim runs at 27 C and 2.5 V at the corner's process, so the slow corners share one trim, as do the fast ones. Power is a row at typical only. The 20-sample runs at typical measured a pre-trim phase error (code 16, 33 GHz, at the outputs) of mean -0.11 degree and sigma 2.45 degrees (mc), and a detector zero of mean -0.09 degree and sigma 0.90 degree (pdzero). The pre-trim spread is mostly HBT area mismatch, and most of that is the mixer quad's own, which moves the phase of the LO output tanks. Both sigmas are far above the 0.8 and 0.2 degree that the plan assumed, which is why the mismatch rows are missed (see doc/failures.md).
+Trim runs at 27 C and 2.5 V at the corner's process, so the slow corners share one trim, as do the fast ones. Power is a row at typical only. The 20-sample mc run at typical measured a pre-trim phase error (code 16, 33 GHz, at the outputs) of 2.1 degrees rms and up to 4.6 degrees, against the 1.5 degrees that the range of about -4.3 to +3.7 degrees needs, so three samples cannot trim. The samples that miss irr_mismatch trim well in phase but keep 0.5 to 0.6 dB of I/Q amplitude error at the outputs, which the output stage does not compress, because a limiting pair's swing follows its own tail current (see doc/failures.md). An mc sample costs 340 to 1170 CPU-seconds, 770 on average.
 
 ## Blocks
 
@@ -129,7 +134,7 @@ The PPF core with its four banks is the one drawn block, written by `layout/caeq
 
 ![PPF core](doc/caequad_ppf_layout.png)
 
-LAYOUT_FIGURES
+The core is 96 by 179.1 um (17,194 um2). Each of the four outputs carries 34.3 fF of extracted wiring, equal on all four, and the largest coupling between two phases is 0.015 fF. The first-stage nodes carry 13.1 fF (first_0, first_180) and 12.0 fF (first_90, first_270). DRC (KLayout, one thread) and LVS (netgen) pass through `signoff run signoff/ppf.toml --only drawn` on the final tree. The figures above come from the last whole run of signoff/ppf.toml, which passed (SIGNOFF PASS) with the unit at 1.14 by 1.145 um; the unit is 1.15 um square now, and that whole run was not repeated.
 
 ## Open items
 
@@ -139,12 +144,12 @@ Crossed corners outside the locked five were run once with the short benches (ti
 
 ## CPU time
 
-Every command bench prints `cpu_s`; the three decks (trim, noise, tia) take under two minutes each and print no CPU time. On this 8-core machine the whole of CI (`.ci/run` in a fresh clone, with the fault rerun) took 29.0 minutes of wall time and 218 CPU-minutes, with ngspice on one thread per run.
+Every command bench prints `cpu_s`. The whole-macro benches solve with KLU, which runs the extracted core 2.5 times faster than ngspice's default solver. From the final CI run on this 8-core machine:
 
 | Bench | CPU time per run |
 |---|---|
-| chain | 562 to 715 s per corner |
-| mc | 147 to 542 s per sample, 418 s on average (a sample that fails trim stops after two readings) |
-| pdzero | 39 to 55 s per sample |
+| chain | 801 to 1037 s per corner |
+| mc | 338 to 1168 s per sample, 768 s on average, 256 CPU-minutes for the 20 samples (a sample that fails trim stops after two readings) |
+| pdzero | 269 to 343 s per sample, 301 s on average, 100 CPU-minutes for the 20 samples |
 
-The chain's cost is the trim: 7 readings of 3.5 ns plus 8 evaluations of 1 ns, with the 124 switches of the banks making up most of each time step. On a 2-core machine the same run would take about 100 minutes, close to CI's limit. If that happens, the search moves to a secant search of 5 readings, as the plan allows.
+A reading of 3.5 ns of the whole macro costs about 120 CPU-seconds, and a trim takes 4 to 8 of them. The sign-off of signoff/caequad.toml alone took 61 minutes of wall time on 8 cores in the final CI run, twice the 30 minutes aimed at.

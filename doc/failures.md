@@ -51,7 +51,7 @@ Each failure met while building caequad, with its cause and the fix. Figures com
 - **MIM shunt on the quad bases.** It gave no better spread and raised the conductance on each LO pin from 3.1 to 5.6 mS. Dropped.
 - **Early reading window.** Reading at 2.0 to 2.5 ns matched the nominal zero within 0.001 degree and saved 32 percent of the CPU time, but mismatch samples carry an offset that settles with the detector's coupling in about 1 ns and moved one sample by 0.2 degree. Readings stay at 3.0 to 3.5 ns. A 2 ps step saved no CPU time.
 - **TIA deck kept the other side's margin.** A failed meas inside the side loop left pm_deg at the first side's value. Every measure is cleared and checked now, and a missing crossing prints an error and no figure.
-- **Detector zero still over the limit in context.** Three recorded attempts on the row: the first cut (worst 1.73 degree, sigma 0.90, detector driven from ideal sources), the polarity-select prototype (sigma 0.63), and the in-context run with tail resistors, wide delay strips and transconductor shunts (worst 1.71 degree, mean +0.21, sigma 0.82, 20 seeds). The detector alone, replayed from recorded LO waveforms, spreads 0.55 degree (HBT 0.34, MOS 0.1, passives about 0.45 before the wide strips). The rest is probably the quads' Vbe offset turning into a duty-cycle DC current at only about 131 mV of quad drive. Open: null the port skew (about 420 ohm by trend), more quad drive, or polarity select on the quad side.
+- **Detector zero still over the limit in context.** Three recorded attempts on the row: the first cut (worst 1.73 degree, sigma 0.90, detector driven from ideal sources), the polarity-select prototype (sigma 0.63), and the in-context run with tail resistors, wide delay strips and transconductor shunts (worst 1.71 degree, mean +0.21, sigma 0.82, 20 seeds; 1.40 degree, mean +0.32, sigma 0.66 in the final CI run with the drawn core and the final LO buffers). The detector alone, replayed from recorded LO waveforms, spreads 0.55 degree (HBT 0.34, MOS 0.1, passives about 0.45 before the wide strips). The rest is probably the quads' Vbe offset turning into a duty-cycle DC current at only about 131 mV of quad drive. Open: null the port skew (about 420 ohm by trend), more quad drive, or polarity select on the quad side.
 
 ## LO gain path
 
@@ -69,5 +69,6 @@ Each failure met while building caequad, with its cause and the fix. Figures com
 - **Test sources that start at their peak.** Sources starting at their peak charge coupling capacitors away from the operating point and leave a drift of several nanoseconds. Bench sources start at their mean.
 - **A repeated operating point failed after a transient.** The transient's save list persists in one ngspice process, so the final operating point lacked its nodes. The benches save those nodes too.
 - **Breakpoints persist across resume.** A `stop when time > t` stays armed, so a resumed transient stopped at once. Continuing one transient across trim readings was dropped, because a reading still needs about 3 ns for the TIA to settle after a code change.
+- **Amplitude mismatch that no limiting removes.** In the 20-seed run two samples (4 and 5) trim well in phase but keep 0.49 dB of I/Q amplitude error at the outputs (IRR 30.6 and 30.8 dB against 32), with the output stage expanding rather than compressing the error (0.9 times). A limiting pair's output swing is its tail current times its load, so a mismatch between the I and Q output tails passes straight to the outputs. The tail mirrors were halved in length and width to cut their capacitance at 2f, which doubles their current mismatch. Open: match the output tails (source degeneration of the mirrors, or larger mirrors behind a 2f choke) without losing the tail impedance at 2f.
 - **Extracted core doubled the CPU time.** With the drawn core's capacitance the whole-macro transient ran 2.5 times slower with ngspice's default Sparse solver (305 s against 119 s for one reading). The whole-macro benches use KLU now, which gives the same reading to six digits. The noise deck keeps Sparse, because KLU breaks .noise.
 - **Bisection took 7 readings.** Every die paid 7 readings of 3.5 ns. The tester now takes secant steps, each held close enough to the middle that a bisection could still finish, so a die near the middle of the range trims in 4 or 5 readings and none takes more than 8.
