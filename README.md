@@ -138,7 +138,7 @@ The core is 96 by 179.1 um (17,194 um2). Each of the four outputs carries 34.3 f
 
 ## Open items
 
-`signoff/pending` lists every row not met and every part not built yet, with the best figure so far, and CI prints it. The missed rows are detector_zero and trim_range_mismatch (see Results and doc/failures.md). The Verilog-A model and its bench are not built, so model_agreement is open and the PPF fault's second catch waits for them. The unswapped-detector fault is planted and caught by the nominal die's in-context zero (`make check-detector`) rather than by the detector_zero row, because that row fails on the clean design. The macro has no on-chip logic, so it has no OpenROAD flow, no logic bench and no logic fault.
+`signoff/pending` lists every row not met and every part not built yet, with the best figure so far, and CI prints it. The missed rows are detector_zero and trim_range_mismatch (see Results and doc/failures.md). The Verilog-A model and its bench are not built, so model_agreement is open. The PPF fault (the Q MSB banks built to the bit-3 count) changes only the schematic, and the macro now simulates the extracted core, so trim_step no longer catches it. It is listed until the fault is drawn in the layout script as well. The unswapped-detector fault is planted and caught by the nominal die's in-context zero (`make check-detector`) rather than by the detector_zero row, because that row fails on the clean design. The macro has no on-chip logic, so it has no OpenROAD flow, no logic bench and no logic fault.
 
 Crossed corners outside the locked five were run once with the short benches (tia, trim, noise, and pdzero on the nominal die) at: ss and wcs at -40 C and 2.63 V; ff and bcs at 85 C and 2.38 V; ss MOS with wcs HBT and bcs res and cap at -40 and 85 C and 2.38 V; ff MOS with bcs HBT and wcs res and cap at -40 and 85 C and 2.63 V. The TIA kept at least 63 degrees of phase margin, the noise estimate stayed at or below -147.0 dBc/Hz, and the nominal die's in-context detector zero stayed within 0.19 degree (pdzero works at the trim conditions, so only the process crossing moves it). The trim step missed once, 0.374 degree against 0.35 with ff MOS, bcs HBT, wcs res and cap at 85 C, where fast switches meet the highest filter RC (0.25 to 0.34 degree at the other five crossings). That case stays listed in signoff/pending. The chain bench was not run at the crossings, because one run costs 15 to 25 CPU-minutes.
 
@@ -152,4 +152,4 @@ Every command bench prints `cpu_s`. The whole-macro benches solve with KLU, whic
 | mc | 338 to 1168 s per sample, 768 s on average, 256 CPU-minutes for the 20 samples (a sample that fails trim stops after two readings) |
 | pdzero | 269 to 343 s per sample, 301 s on average, 100 CPU-minutes for the 20 samples |
 
-A reading of 3.5 ns of the whole macro costs about 120 CPU-seconds, and a trim takes 4 to 8 of them. The sign-off of signoff/caequad.toml alone took 61 minutes of wall time on 8 cores in the final CI run, twice the 30 minutes aimed at.
+A reading of 3.5 ns of the whole macro costs about 120 CPU-seconds, and a trim takes 4 to 8 of them. In the final CI run the spec check of signoff/caequad.toml took 61 minutes of wall time on 8 cores, and `.ci/run` stopped after 72 minutes, when that configuration failed, before signoff/ppf.toml ran. That is far over the 30 minutes aimed at.
