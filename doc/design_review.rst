@@ -55,7 +55,7 @@ which added R14 to R21.
      - serious
      - A planted layout fault of one LSB unit a grid step wider stays inside netgen's tolerance.
      - The layout fault is topological: one Q+ bank unit wired to Q-.
-     - the layout fault's entry (not planted yet, listed in signoff/pending)
+     - fault layout_q_unit in signoff/ppf.toml, which LVS must fail
    * - R9
      - serious
      - ``.noise`` at the bias point gives upstream noise the buffers' small-signal gain, so the estimate reads about -141 dBc/Hz.
@@ -75,7 +75,7 @@ which added R14 to R21.
      - serious
      - No run simulates the extracted PPF, so the IRR and swing rows would pass on the schematic while 17 fF of extra wiring on the Q phases uses up half the trim range.
      - The drawn PPF core gets a configuration of kind analog with DRC and LVS, and chain reads its extracted netlist for the IRR and swing rows, failing when that netlist is missing.
-     - not built yet; listed in signoff/pending under ppf-extracted
+     - signoff/ppf.toml (DRC, LVS, row ppf_trim_step on the extracted core); chain, mc, pdzero and trim simulate the extracted core
    * - R13
      - serious
      - The phase order of I and Q was never fixed, and a detector zero at either +90 or -90 degrees satisfies every row.
