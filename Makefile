@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 export PDK ?= ihp-sg13g2
 
-.PHONY: all deps netlists layout run check-detector test unit signoff clean
+.PHONY: all deps netlists layout run check-detector plots test unit signoff clean
 
 all: netlists
 
@@ -42,8 +42,8 @@ deps:
 	done
 	@$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} -c "import klayout.db" || \
 		{ echo "$$PYTHON_EXE has no klayout module"; exit 1; }
-	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || \
-		$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore numpy scipy pytest
+	@$(PYTHON) -c "import numpy, scipy, pytest, matplotlib" 2>/dev/null || \
+		$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore numpy scipy pytest matplotlib
 
 run: deps netlists
 	signoff sim signoff/caequad.toml chain --corner typical
@@ -53,6 +53,11 @@ check-detector: deps netlists
 	rm -rf build/check-detector
 	signoff sim signoff/caequad.toml pdzero --corner typical --samples 0 --out build/check-detector
 	$(PYTHON) -m caequad.nominal build/check-detector/spec/pdzero/typical/command.log signoff/caequad.limits.toml
+
+# datasheet plots from a finished run of signoff/caequad.toml
+RUN ?= build/signoff/caequad
+plots: deps
+	$(PYTHON) -m caequad.plots $(RUN)/spec/values.csv --out doc $(if $(LABEL),--label "$(LABEL)")
 
 unit: deps
 	$(PYTHON) -m pytest -q tests
