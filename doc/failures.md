@@ -7,6 +7,7 @@ Each failure met while building caequad, with its cause and the fix. Figures com
 - **Termination too low at fast_cold.** An rsil termination fell to about 34 ohm at the bcs corner with its +3100 ppm/K. The termination is rppd now.
 - **Tail mirror short of headroom.** With 5 um fingers the tail mirror kept less than 0.15 V above Vdsat at slow_cold. The fingers are 14 um now.
 - **Mirrors running low.** Mirrors at 0.4 V Vds ran 6 to 7 percent below a reference diode at 1 V. The finger ratio was raised to match.
+- **Input pair tail short of headroom after degeneration.** The 50 ohm emitter resistors left the tail 0.13 V over Vdsat at slow_cold. The mirror moved to L = 0.5 um, and the cascode and base bias were raised.
 - **Wire loads detuned the tanks.** The 5 fF wire estimates pulled both resonances down. The coils were retuned (input 225 to 215 pH, LO 430 to 390 pH).
 
 ## LO buffer
@@ -15,6 +16,7 @@ Each failure met while building caequad, with its cause and the fix. Figures com
 - **Pre-stage Vce above 1.5 V at fast_cold.** With its collectors near vcc the pre-stage passed the limit. A common-mode drop resistor now sets the collectors 0.8 to 0.9 V below vcc, which also lets the pre-stage drive the output pair without a follower.
 - **Active-inductor load.** An HBT with a base resistor as the pre-stage load added more capacitance than it cancelled, so it was dropped.
 - **Compression short of 20 times.** The output pair and the pre-stage collectors put 45 to 50 fF on each interstage node, so 1.5 mA can swing it only about 150 mV differential at 38 GHz and the compression at slow_hot, 38 GHz is 3.7 times. Open: a third stage or a stronger pre-stage costs about 3 mA in all.
+- **Pre-stage tail short of headroom at 2 mA.** The series resistor to the mirror left 0.02 to 0.13 V over Vdsat. It was cut from 115 to 77 ohm.
 
 ## PPF and trim bank
 
@@ -33,9 +35,6 @@ Each failure met while building caequad, with its cause and the fix. Figures com
 - **Smallest MIM under the area rule.** A 1.14 um square cap_cmim has 1.2996 um2, under the 1.30 um2 of rule MIM.f. The unit is 1.15 um square in the schematic and the layout now.
 - **Output coupling broke quadrature.** With each bank's output spine on TopMetal1 2 um from the other side's across the vertical axis, i_p coupled to q_n and i_n to q_p by 4.82 fF each, and the extracted core sat 2.8 to 3.4 degrees from quadrature at code 16. A grounded TopMetal1 shield between the spines cuts the coupling to 0.015 fF and the error to at most 0.2 degree. Magic extracts sidewall coupling only within 8 um, so more spacing alone would have hidden the coupling rather than removed it.
 - **Stale cells in a fault build.** Magic loaded the clean build's .mag files from the output folder, so the faulted layout held an extra unit. The script deletes its own .mag files first.
-
-- **Input pair tail short of headroom after degeneration.** The 50 ohm emitter resistors left the tail 0.13 V over Vdsat at slow_cold. The mirror moved to L = 0.5 um, and the cascode and base bias were raised.
-- **Pre-stage tail short of headroom at 2 mA.** The series resistor to the mirror left 0.02 to 0.13 V over Vdsat. It was cut from 115 to 77 ohm.
 
 ## Detector and TIA
 
