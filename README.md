@@ -138,7 +138,19 @@ The core is 96 by 179.1 um (17,194 um2). Each of the four outputs carries 34.3 f
 
 ## Open items
 
-`signoff/pending` lists every row not met and every part not built yet, with the best figure so far, and CI prints it. The missed rows are detector_zero and trim_range_mismatch (see Results and doc/failures.md). The Verilog-A model and its bench are not built, so model_agreement is open. The PPF fault (the Q MSB banks built to the bit-3 count) changes only the schematic, and the macro now simulates the extracted core, so trim_step no longer catches it. It is listed until the fault is drawn in the layout script as well. The unswapped-detector fault is planted and caught by the nominal die's in-context zero (`make check-detector`) rather than by the detector_zero row, because that row fails on the clean design. The macro has no on-chip logic, so it has no OpenROAD flow, no logic bench and no logic fault.
+`signoff/pending` lists every row not met and every part not built yet, with the best figure so far, and CI prints it. The missed rows are amp_imbalance, irr_mismatch, detector_zero and trim_range_mismatch (see Results and doc/failures.md). detector_zero and trim_range_mismatch each have three recorded attempts in doc/failures.md. The macro has no on-chip logic, so it has no OpenROAD flow, no logic bench and no logic fault.
+
+## Planted faults
+
+Each fault is a patch that signoff applies to a copy of the project. Its first lines say that it is a deliberate test bug.
+
+| Fault | Patch | Where | Caught by |
+|---|---|---|---|
+| ppf_msb_count | the MSB of every trim bank built to the bit-3 count (8 units, not 16), in the schematic and the layout script alike | circuit and layout | row trim_step, on the extracted core |
+| pd_unswapped | detector multiplier B wired like multiplier A (ports not swapped) | circuit | the nominal die's in-context zero (`make check-detector`), because the detector_zero row already fails on the clean design |
+| layout_q_unit | the LSB unit of the Q+ bank placed in the Q- bank | layout (signoff/ppf.toml) | LVS |
+
+## Crossed corners
 
 Crossed corners outside the locked five were run once with the short benches (tia, trim, noise, and pdzero on the nominal die) at: ss and wcs at -40 C and 2.63 V; ff and bcs at 85 C and 2.38 V; ss MOS with wcs HBT and bcs res and cap at -40 and 85 C and 2.38 V; ff MOS with bcs HBT and wcs res and cap at -40 and 85 C and 2.63 V. The TIA kept at least 63 degrees of phase margin, the noise estimate stayed at or below -147.0 dBc/Hz, and the nominal die's in-context detector zero stayed within 0.19 degree (pdzero works at the trim conditions, so only the process crossing moves it). The trim step missed once, 0.374 degree against 0.35 with ff MOS, bcs HBT, wcs res and cap at 85 C, where fast switches meet the highest filter RC (0.25 to 0.34 degree at the other five crossings). That case stays listed in signoff/pending. The chain bench was not run at the crossings, because one run costs 15 to 25 CPU-minutes.
 
