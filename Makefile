@@ -8,9 +8,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 export PDK ?= ihp-sg13g2
 
-.PHONY: all deps netlists layout run check-detector test unit signoff clean
+.PHONY: all deps netlists layout model run check-detector evm test unit signoff clean
 
-all: netlists
+all: netlists model
 
 netlists: $(NETLISTS)
 
@@ -35,9 +35,16 @@ build/layout/caequad_ppf.gds: layout/caequad_ppf.tcl layout/devices.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/caequad_ppf.tcl $(@D) < /dev/null
 	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
 
+# behavioural model, compiled for ngspice's pre_osdi
+model: build/model/caequad.osdi
+
+build/model/caequad.osdi: model/caequad.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
 # check the tools and install the Python packages the project imports
 deps:
-	@for tool in ngspice xschem magic signoff stdbuf; do \
+	@for tool in ngspice xschem magic openvaf signoff stdbuf; do \
 		command -v $$tool >/dev/null || { echo "missing tool: $$tool (see the README, section Using it)"; exit 1; }; \
 	done
 	@$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} -c "import klayout.db" || \
@@ -54,13 +61,20 @@ check-detector: deps netlists
 	signoff sim signoff/caequad.toml pdzero --corner typical --samples 0 --out build/check-detector
 	$(PYTHON) -m caequad.nominal build/check-detector/spec/pdzero/typical/command.log signoff/caequad.limits.toml
 
-unit: deps
+# image-limited EVM over the band from the model fits of a sign-off run; too long for CI
+MODEL_FITS ?= build/signoff/caequad/spec/model/*/model_fit.json
+MC_LOGS ?= build/signoff/caequad/spec/mc/*/command.log
+
+evm: deps model
+	$(PYTHON) -m caequad.evm --fits '$(MODEL_FITS)' --mc '$(MC_LOGS)'
+
+unit: deps model
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps netlists layout
+signoff: deps netlists layout model
 	@set -e; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config; done
 
-test: deps netlists unit signoff
+test: deps netlists model unit signoff
 
 clean:
 	rm -rf build
