@@ -97,9 +97,12 @@ You need the IHP SG13G2 PDK in `$PDK_ROOT/ihp-sg13g2`, ngspice 45, xschem, Magic
 |---|---|
 | `make` | netlists the xschem leaf cells into build/xschem |
 | `make layout` | draws the PPF core with Magic into build/layout/caequad_ppf.gds |
+| `make model` | compiles the Verilog-A model with OpenVAF into build/model/caequad.osdi |
 | `make run` | trims the typical die through the tester procedure and prints its table (the chain bench at the typical corner) |
 | `make check-detector` | the nominal die's in-context detector zero against the detector_zero limit (the unswapped-detector fault's check) |
 | `make test` | runs the unit tests, then `signoff run` on every configuration in signoff/ |
+| `make evm` | prints the image-limited EVM of a 64-QAM link over 28 to 38 GHz at every corner from the model fits and the mismatch run of a finished `signoff run` (too long for CI) |
+| `make plots RUN=folder` | draws the datasheet's plots into doc/ from a finished `signoff run` of signoff/caequad.toml |
 
 `.ci/run` checks the tools, installs the Python packages, prints the open items and calls `make test`.
 
@@ -110,11 +113,12 @@ You need the IHP SG13G2 PDK in `$PDK_ROOT/ihp-sg13g2`, ngspice 45, xschem, Magic
 | xschem/ | leaf cells: caequad_bias, caequad_inbuf, caequad_ppf (with its trim unit caequad_ppf_unit), caequad_lobuf, caequad_pd, caequad_tia |
 | spice/ | the hand-written top level (caequad) and the coil model |
 | benches/ | plain ngspice decks (trim, ppf, noise, tia) and the bench loads (mixer quad) |
-| caequad/ | tester procedure, LO measurements, the ngspice pipe-mode driver, the command benches chain, mc (chain --mc) and pdzero, and the nominal detector check |
+| caequad/ | tester procedure, LO measurements, the ngspice pipe-mode driver, the command benches chain, mc (chain --mc), pdzero and model, the nominal detector check, the EVM estimate and the datasheet plots |
+| model/ | the Verilog-A model of the macro |
 | layout/ | the Magic script of the PPF core, the kit PCells it reads, and the script that draws its picture |
 | signoff/ | the sign-off configurations (caequad, ppf), the locked limits and the pending list |
 | tests/ | unit tests of the tester procedure and the measurements, own cases and the planted faults |
-| doc/ | design review table, design failures and the layout picture |
+| doc/ | datasheet, design review table, design failures and the plots |
 
 ## Benches
 
@@ -127,6 +131,7 @@ You need the IHP SG13G2 PDK in `$PDK_ROOT/ihp-sg13g2`, ngspice 45, xschem, Magic
 | ppf | deck (signoff/ppf.toml) | The PPF core alone between the real input buffer with its coils and the two LO buffers with the PPF output coils and mixer quads; the largest Q trim step at 33 GHz over codes 0 to 31, on the extracted core. |
 | noise | deck | .noise at the bias point at 33 GHz. Each contribution is referred to the carrier at its own node (input buffer and PPF at the LO buffer base, the LO buffer at its output), so the limiting buffers' small-signal gain does not inflate the upstream part. The figure is an estimate. |
 | tia | deck | Loop gain of the TIA's local feedback by Middlebrook's double injection. |
+| model | command | Fits the Verilog-A model at the corner's supply and temperature from block runs of the same corner (AC of the whole macro at nine codes from 28 to 38 GHz for the filter, a bench of the two LO buffers with their loads for compression, AM-PM and pull, and two in-context detector readings for gain and zero), runs the compiled model in ngspice, and compares its phase error with whole-macro transients at codes 0, 8, 16, 24 and 31 at 33 GHz. It prints the largest difference as agree_deg and fails on a reversed phase order. |
 
 ## Layout
 
