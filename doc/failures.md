@@ -52,6 +52,10 @@ Each failure met while building caequad, with its cause and the fix. Figures com
 - **TIA deck kept the other side's margin.** A failed meas inside the side loop left pm_deg at the first side's value. Every measure is cleared and checked now, and a missing crossing prints an error and no figure.
 - **Detector zero still over the limit in context.** Three recorded attempts on the row: the first cut (worst 1.73 degree, sigma 0.90, detector driven from ideal sources), the polarity-select prototype (sigma 0.63), and the in-context run with tail resistors, wide delay strips and transconductor shunts (worst 1.71 degree, mean +0.21, sigma 0.82, 20 seeds; 1.40 degree, mean +0.32, sigma 0.66 in the final CI run with the drawn core and the final LO buffers). The detector alone, replayed from recorded LO waveforms, spreads 0.55 degree (HBT 0.34, MOS 0.1, passives about 0.45 before the wide strips). The rest is probably the quads' Vbe offset turning into a duty-cycle DC current at only about 131 mV of quad drive. Open: null the port skew (about 420 ohm by trend), more quad drive, or polarity select on the quad side.
 
+- **Readings not settled on mismatch samples.** Between 2.25 and 3.25 ns the interpolated zero still moved 0.06 to 0.21 degree on mismatch samples 1 to 5 (0.006 degree on the nominal die). Most of it is the 200 MHz TIA output pole carrying an offset transient of about 9 mV from the first nanosecond after the LO starts. An NPN emitter follower between each load and its pin (16 instances a side at 320 uA) brought a 1.5 to 2.0 ns window within 0.009 degree of the 3.0 to 3.5 ns one on the nominal die and samples 1 to 5, and the TIA margin to 82 degrees. It is not in the schematic, because its level shift on rppd follows process and left the common-gate PMOS 27 mV over Vdsat at slow_cold and the follower at 1.445 V Vce at fast_cold. A shorter window also saves less than its length, because the operating point, parse and LO start-up cost about 45 CPU-seconds a reading. Open: a level shift that follows vcc.
+- **A PMOS source follower rang with the ADC pin.** Against the 1.5 kohm load and 0.5 pF pin it overshot 6 to 13 percent, and a narrow one drifted 5 percent between windows at 2 mS. Dropped for the NPN follower above.
+- **Mismatch samples follow the instance set.** Adding MOS devices to the TIA changed the mismatch draw of other blocks and moved sample 2's phase at code 16 by 4 degrees. Early and late windows are compared within one transient, never against an older run of the same sample.
+
 ## LO gain path
 
 - **Loss of the loaded filter.** The LO buffer bases saw only 66 to 82 mV, so the buffers compressed the amplitude error 1.6 times at slow_hot and 38 GHz, and irr_band (31.8 dB), amp_imbalance (0.44 dB) and swing (228 mV) missed there. A coil from each PPF output to vcm tunes out the buffer base, a bank and the wiring, and brings the filter loss at 33 GHz from 14.2 dB to 7 to 9 dB.
