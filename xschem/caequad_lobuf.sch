@@ -80,16 +80,10 @@ T {0.34 pF, holds the load centre tap} 1160 670 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 570 0 1 {name=l_CPRE_P lab=vpre}
 C {lab_pin.sym} 1200 630 0 1 {name=l_CPRE_M lab=vcc}
 T {pre-stage tail} -600 900 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 900 0 0 {name=RT1 w=4u l=0.8u model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {77 ohm hides mirror capacitance at 2f, keeps limiting} -40 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 900 0 0 {name=RT1 w=4u l=3.85u model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {267 ohm, 2 mA from vcm less a Vbe, no mirror capacitance at 2f} -40 970 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 870 0 1 {name=l_RT1_P lab=t1}
-C {lab_pin.sym} 0 930 0 1 {name=l_RT1_M lab=d1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 900 0 0 {name=MT1 l=0.5u w=308u ng=44 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=72.45p ad=69.3p ps=342.7u pd=327.8u}
-T {ratio 22, 2 mA at low Vds} 360 970 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 870 0 1 {name=l_MT1_D lab=d1}
-C {lab_pin.sym} 380 900 0 0 {name=l_MT1_G lab=ibf}
-C {lab_pin.sym} 420 930 0 1 {name=l_MT1_S lab=gnd}
-C {lab_pin.sym} 420 900 0 1 {name=l_MT1_B lab=gnd}
+C {lab_pin.sym} 0 930 0 1 {name=l_RT1_M lab=gnd}
 T {output pair, out_p side} -600 1200 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 0 1200 0 0 {name=QO1A model=npn13G2 spiceprefix=X Nx=1}
 T {0.375 mA each, smallest area} -40 1270 0 0 0.2 0.2 {}
@@ -191,8 +185,8 @@ C {lab_pin.sym} 1180 2100 0 0 {name=l_QC2D_B lab=vcas}
 C {lab_pin.sym} 1220 2130 0 1 {name=l_QC2D_E lab=e_n}
 C {lab_pin.sym} 1220 2100 0 1 {name=l_QC2D_S lab=gnd}
 T {output de-Q} -600 2400 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 2400 0 0 {name=RQ w=2u l=2.43u model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {350 ohm across the tanks, loaded Q near 2} -40 2470 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 2400 0 0 {name=RQ w=8u l=10.5u model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {350 ohm across the tanks, loaded Q near 2, wide so I and Q swings match} -40 2470 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 2370 0 1 {name=l_RQ_P lab=out_p}
 C {lab_pin.sym} 0 2430 0 1 {name=l_RQ_M lab=out_n}
 C {capa.sym} 400 2400 0 0 {name=Cwire_out_p m=1 value=5f}
@@ -204,22 +198,26 @@ T {estimated wire load} 760 2470 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 2370 0 1 {name=l_Cwire_out_n_P lab=out_n}
 C {lab_pin.sym} 800 2430 0 1 {name=l_Cwire_out_n_M lab=gnd}
 T {output tail} -600 2700 0 0 0.3 0.3 {}
-C {sg13g2_pr/rsil.sym} 0 2700 0 0 {name=RT2 w=4u l=20u model=rsil body=gnd spiceprefix=X b=0 m=1}
-T {37 ohm hides mirror capacitance at 2f, keeps limiting} -40 2770 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 0 2700 0 0 {name=RT2 w=4u l=27.5u model=rsil body=gnd spiceprefix=X b=0 m=1}
+T {50 ohm sets the tail impedance at 2f, keeps limiting} -40 2770 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 2670 0 1 {name=l_RT2_P lab=t2}
 C {lab_pin.sym} 0 2730 0 1 {name=l_RT2_M lab=d2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 2700 0 0 {name=MT2 l=0.5u w=434u ng=62 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=100.8p ad=97.65p ps=476.8u pd=461.9u}
-T {ratio 31, 3 mA, half-length for half the drain cap} 360 2770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 2700 0 0 {name=MT2 l=0.5u w=868u ng=124 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=198.45p ad=195.3p ps=936.6u pd=921.8u}
+T {ratio 31, 3 mA, wide for low Vdsat, its drain cap sits behind RT2} 360 2770 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 2700 0 0 {name=RS2 w=20u l=2.9u model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {40 ohm, 0.12 V degeneration matches the I and Q tails} 760 2770 0 0 0.2 0.2 {}
+C {lab_pin.sym} 800 2670 0 1 {name=l_RS2_P lab=s2}
+C {lab_pin.sym} 800 2730 0 1 {name=l_RS2_M lab=gnd}
 C {lab_pin.sym} 420 2670 0 1 {name=l_MT2_D lab=d2}
 C {lab_pin.sym} 380 2700 0 0 {name=l_MT2_G lab=ibf}
-C {lab_pin.sym} 420 2730 0 1 {name=l_MT2_S lab=gnd}
+C {lab_pin.sym} 420 2730 0 1 {name=l_MT2_S lab=s2}
 C {lab_pin.sym} 420 2700 0 1 {name=l_MT2_B lab=gnd}
 T {reference and cascode bias} -600 3000 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 3000 0 0 {name=MREF l=0.5u w=14u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.3p ad=3.15p ps=29.8u pd=14.9u}
-T {reference diode, 100 uA} -40 3070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3000 0 0 {name=MREF l=0.5u w=28u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=9.45p ad=6.3p ps=43.6u pd=29.8u}
+T {reference diode, 100 uA, widened with MT2 to halve its mismatch} -40 3070 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 2970 0 1 {name=l_MREF_D lab=ib}
 C {lab_pin.sym} -20 3000 0 0 {name=l_MREF_G lab=ib}
-C {lab_pin.sym} 20 3030 0 1 {name=l_MREF_S lab=gnd}
+C {lab_pin.sym} 20 3030 0 1 {name=l_MREF_S lab=sref}
 C {lab_pin.sym} 20 3000 0 1 {name=l_MREF_B lab=gnd}
 C {sg13g2_pr/rppd.sym} 400 3000 0 0 {name=RCAS w=2u l=3.5u model=rppd body=gnd spiceprefix=X b=0 m=1}
 T {0.49 kohm, cascode base 50 mV below vcc} 360 3070 0 0 0.2 0.2 {}
@@ -229,12 +227,17 @@ C {sg13g2_pr/cap_cmim.sym} 800 3000 0 0 {name=CCAS model=cap_cmim w=15e-6 l=15e-
 T {0.34 pF, holds the cascode base} 760 3070 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 2970 0 1 {name=l_CCAS_P lab=vcas}
 C {lab_pin.sym} 800 3030 0 1 {name=l_CCAS_M lab=vcc}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 3000 0 0 {name=MCAS l=0.5u w=14u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.3p ad=3.15p ps=29.8u pd=14.9u}
-T {100 uA cascode bias} 1160 3070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 3000 0 0 {name=MCAS l=0.5u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.6p ad=1.8p ps=19u pd=9.5u}
+T {about 120 uA cascode bias, no degeneration, narrow for the higher gate drive} 1160 3070 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 2970 0 1 {name=l_MCAS_D lab=vcas}
 C {lab_pin.sym} 1180 3000 0 0 {name=l_MCAS_G lab=ibf}
 C {lab_pin.sym} 1220 3030 0 1 {name=l_MCAS_S lab=gnd}
 C {lab_pin.sym} 1220 3000 0 1 {name=l_MCAS_B lab=gnd}
+T {reference degeneration} -600 3600 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 0 3600 0 0 {name=RSREF w=4u l=19u model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {1.25 kohm, 31 times RS2, wide for matching} -40 3670 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 3570 0 1 {name=l_RSREF_P lab=sref}
+C {lab_pin.sym} 0 3630 0 1 {name=l_RSREF_M lab=gnd}
 T {gate filter} -600 3300 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 3300 0 0 {name=RFILT w=1u l=38u model=rppd body=gnd spiceprefix=X b=0 m=1}
 T {10 kohm gate filter, keeps the tails' 2f off the shared bias line} -40 3370 0 0 0.2 0.2 {}
