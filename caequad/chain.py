@@ -33,10 +33,6 @@ DECK = """* caequad whole macro
 * the same reading. It breaks .noise, which no whole-macro bench runs.
 .option klu
 
-* The 1 ps step sets the accuracy here. A relative tolerance of 3e-4 moves a reading by 0.02 mV
-* (0.02 degree) against 1e-4 and costs a third less CPU time.
-.option reltol=3e-4
-
 * supplies and bias reference
 vcc vcc 0 {{vsup}}
 vload vload 0 {{vsup}}

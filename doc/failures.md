@@ -64,6 +64,12 @@ Each failure met while building caequad, with its cause and the fix. Figures com
 - **Raised pre-stage load.** A shorter common-mode drop resistor, to give the output tail headroom, lifted the interstage node by 0.14 V, took the pre-stage Vce to 1.548 V (fast_hot) and 1.565 V (fast_cold) and the output pair's Vbc to 0.43 V, for little compression. It was reverted. The half-length tail mirrors, which halve their drain capacitance at 2f, were kept.
 - **Compression short of the target.** The compression at slow_hot and 38 GHz is 4.1 times (1.54 from the pre-stage, 2.67 from the output stage) on the schematic core, against the 5 aimed at. The pre-stage load rolls off at 38 GHz. A run with ideal tails reached only 4.6 at the old 106 mV base, so more tail impedance alone cannot close it. amp_imbalance still passes there.
 
+- **Reference diode set the I/Q swing match.** In a block testbench of both LO buffers over 20 seeds, the I and Q output tails differed by 3.0 percent (one sigma), mostly from each buffer's 14 um by 0.5 um reference diode, and the buffers alone spread the I/Q amplitude by 0.31 dB sigma. About 0.12 V of rppd source degeneration on the reference and the output mirror, with the reference twice as wide, brings the tails to 1.5 percent and the spread to 0.15 dB sigma. On mc samples 1 to 5 the amplitude error at the outputs fell to 0.06 to 0.20 dB and the IRR to 38.0 dB or better.
+- **Pre-stage mirror could not share a degenerated gate line.** The pre-stage mirror would have lost 0.12 V of drain headroom where fast_hot had 123 mV. The pre-stage tail is a 267 ohm rppd from vcm less a Vbe now, which tracks the bias cell's rppd, holds 2 mA at every corner and puts no mirror capacitance at 2f.
+- **Output tail impedance at 2f was the series resistor.** The mirror's drain capacitance added little. A mirror twice as wide, with its lower Vdsat, pays for 50 ohm instead of 37 ohm in the same headroom. The compression at slow_hot, 38 GHz went from 3.04 to 3.29 times and amp_imbalance from 0.259 to 0.239 dB.
+- **Degenerated cascode bias broke the ppf testbench's operating point.** With the cascode reference degenerated like the mirror, gmin and source stepping both failed at slow_hot in the ppf deck, though chain and trim converged. The cascode reference stays undegenerated at 8 um.
+- **A looser tolerance moved the band edge.** A relative tolerance of 3e-4 cut a reading's CPU time by a third and moved it only 0.02 degree at typical, 33 GHz, but at slow_hot, 38 GHz it moved the amplitude error from 0.239 to 0.268 dB and the phase by 0.08 degree (3e-5 gives 0.230 dB). The whole-macro benches stay at 1e-4.
+
 ## Whole macro
 
 - **Third harmonic turned into I/Q phase error.** The input buffer's third harmonic passes the PPF as a negative sequence, so the LO buffer bases carried 15 percent (I) and 9 percent (Q) of 3f, and the limiting buffers turned the difference into about 2.4 degrees of systematic phase error at typical, 33 GHz (-4.6 degrees at 28 GHz). A 50 ohm rppd in each emitter of the input pair, with the tail raised to 6 mA, keeps the pair near linear at 0 dBm. The bases now carry at most 2.7 percent of 3f at every corner, and the systematic error at code 16 is -0.2 to -0.3 degree over the band at typical.
