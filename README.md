@@ -66,7 +66,7 @@ Trim runs at 27 C and 2.5 V at the corner's process, so the slow corners share o
 | caequad_bias | sg13_hv_pmos mirror of the 100 uA reference into every block, and vcm (an HBT Vbe plus 0.6 V on rppd, about 1.35 V) for the PPF and the LO buffer bases | about 0.7 mA |
 | caequad_inbuf | cascode npn13G2 pair with 50 ohm rppd emitter degeneration, 100 ohm rppd termination, AC-coupled in and out, tank coil at the top level | about 6.0 mA |
 | caequad_ppf | two-stage RC-CR filter of rsil and cap_cmim (first stage fed RC-CR fashion, second stage staggered) and four 5-bit banks of the trim unit caequad_ppf_unit, drawn as one array per bit and bank; each unit is a 1.15 um cap_cmim in series with a 3.5 kohm rppd that a 9 um sg13_hv_nmos switch bridges, so a step turns the Q phase at nearly constant amplitude | none |
-| caequad_lobuf (x2) | pre-stage pair with rppd loads under a common-mode drop resistor, cascode output pair with a 350 ohm de-Q resistor across the coils and a 37 ohm rsil between its tail and a half-length mirror, so the tail stays high at 2f; every HBT on an LO node is four instances | about 2.0 + 3.0 mA each |
+| caequad_lobuf (x2) | pre-stage pair with rppd loads under a common-mode drop resistor and a 267 ohm rppd tail from vcm less a Vbe; cascode output pair with a 350 ohm de-Q resistor across the coils and a 50 ohm rsil between its tail and a mirror, which carries 0.12 V of rppd source degeneration like its reference so that the I and Q tails match; every HBT on an LO node is four instances | about 2.0 + 3.0 mA each |
 | caequad_pd | two Gilbert multipliers with swapped ports and summed collectors, four instances per device; quad drive delayed by 330 ohm wide rppd strips, 200 ohm rppd in each tail and 19 fF at each transconductor base keep the LO outputs' 2f common mode out of the zero | about 1.35 mA |
 | caequad_tia | matched sg13_hv_pmos sources feed the detector collectors; sg13_hv_pmos common-gate devices boosted by an NPN pair carry the difference into 1.5 kohm rppd loads | about 1.7 mA |
 
@@ -131,6 +131,7 @@ You need the IHP SG13G2 PDK in `$PDK_ROOT/ihp-sg13g2`, ngspice 45, xschem, Magic
 | ppf | deck (signoff/ppf.toml) | The PPF core alone between the real input buffer with its coils and the two LO buffers with the PPF output coils and mixer quads; the largest Q trim step at 33 GHz over codes 0 to 31, on the extracted core. |
 | noise | deck | .noise at the bias point at 33 GHz. Each contribution is referred to the carrier at its own node (input buffer and PPF at the LO buffer base, the LO buffer at its output), so the limiting buffers' small-signal gain does not inflate the upstream part. The figure is an estimate. |
 | tia | deck | Loop gain of the TIA's local feedback by Middlebrook's double injection. |
+| lobuf_match | deck | The two LO buffers alone, driven from equal sources on vcm behind 200 ohm with the PPF output coils, loaded by their coils and mixer quads. It prints the I/Q amplitude error at the outputs, the interstage node and the bases, the compression, and the mismatch of the two output tails, for mismatch runs of the buffers alone (`signoff sim ... lobuf_match --samples 20`). No row reads it. |
 | model | command | Fits the Verilog-A model at the corner's supply and temperature from block runs of the same corner (AC of the whole macro at nine codes from 28 to 38 GHz for the filter, a bench of the two LO buffers with their loads for compression, AM-PM and pull, and two in-context detector readings for gain and zero), runs the compiled model in ngspice, and compares its phase error with whole-macro transients at codes 0, 8, 16, 24 and 31 at 33 GHz. It prints the largest difference as agree_deg and fails on a reversed phase order. |
 
 ## Layout
