@@ -80,7 +80,7 @@ which added R14 to R21.
      - serious
      - The phase order of I and Q was never fixed, and a detector zero at either +90 or -90 degrees satisfies every row.
      - i_p - i_n leads q_p - q_n by 90 degrees. The chain and mismatch benches use the signed phase and fail on the reversed order. The model bench must do the same.
-     - ``tests/test_measure.py`` (reversed order fails); chain and mc
+     - ``tests/test_measure.py`` and ``tests/test_model.py`` (reversed order fails); chain, mc and model
    * - R14
      - serious
      - In the whole macro the detector's zero sat about 0.7 degree from quadrature, so trim took the typical die from -0.32 to +0.71 degree, while the detector bench, driven by equal-amplitude ideal sources, put the mean zero at -0.09 degree. The swapped-port sum cancels port skew only for equal I and Q amplitudes.
