@@ -25,19 +25,19 @@ The figures come from the `signoff run signoff/caequad.toml` and `signoff run si
 | IRR after trim, 28 to 38 GHz (irr_band) | at least 34 dB | 37.2 dB (44.6 to 48.1 dB elsewhere) | slow_hot, 38 GHz | chain | met |
 | IRR after trim, mismatch run (irr_mismatch) | at least 32 dB | 32.1 dB worst (sample 18, trimmed to its detector zero 1.05 deg from quadrature); the next are 35.7 and 36.4 dB | typical, 20 seeds | mc | met |
 | Amplitude imbalance after trim (amp_imbalance) | at most 0.25 dB | 0.239 dB (0.021 to 0.079 dB elsewhere) | slow_hot, 38 GHz | chain | met |
-| Detector zero (detector_zero) | at most 0.7 deg | @PDZERO@ | typical, 20 seeds | pdzero | missed |
-| Largest trim step (trim_step) | at most 0.35 deg | @TRIM@ | slow_hot | trim | met |
+| Detector zero (detector_zero) | at most 0.7 deg | 1.41 deg worst (sample 5), mean +0.11, sigma 0.70, 5 of 20 over the limit; in-situ zero of the nominal die +0.12 deg (chain) | typical, 20 seeds | pdzero | missed |
+| Largest trim step (trim_step) | at most 0.35 deg | 0.331 deg (0.267 to 0.316 elsewhere) | slow_hot | trim | met |
 | Largest trim step, core alone (ppf_trim_step, signoff/ppf.toml) | at most 0.35 deg | @PPF@ | slow_hot | ppf | met |
 | Code margin (trim_range) | at least 1 code | 14 codes (15 at the fast corners) | typical, slow corners | chain | met |
 | Code margin, mismatch run (trim_range_mismatch) | at least 1 code | 0 codes for sample 14, whose zero lies beyond code 31 (it still reads 43.2 dB there); 3 to 15 codes for the rest | typical, 20 seeds | mc | missed |
 | Swing at 38 GHz (swing) | at least 250 mV | 279 mV (343 to 383 mV elsewhere) | slow_hot | chain | met |
 | Largest HBT Vce with swing (vce) | at most 1.5 V | 1.454 V | fast_hot | chain | met |
-| Noise floor estimate (noise_floor_est) | at most -146 dBc/Hz | @NOISE@ | fast_cold | noise | met (estimate) |
+| Noise floor estimate (noise_floor_est) | at most -146 dBc/Hz | -147.0 dBc/Hz (-148.2 to -149.2 elsewhere) | fast_cold | noise | met (estimate) |
 | Power with the LO at 33 GHz (power) | at most 50 mW | 47.7 mW | typical | chain | met |
-| TIA phase margin (tia_phase_margin) | at least 45 deg | @TIA@ | slow_cold | tia | met |
-| Model against transistors (model_agreement) | at most 0.3 deg | @MODEL@ | slow_cold | model | missed |
+| TIA phase margin (tia_phase_margin) | at least 45 deg | 64.9 deg (74.6 to 97.4 elsewhere) | slow_cold | tia | met |
+| Model against transistors (model_agreement) | at most 0.3 deg | 0.446 deg at fast_cold and 0.441 deg at slow_cold, both at code 0 (0.052 to 0.175 deg elsewhere) | fast_cold, slow_cold | model | missed |
 | IRR over the band, stretch | at least 40 dB | 37.2 dB | slow_hot | chain | printed only |
-| Noise floor, stretch | at most -152 dBc/Hz | @NOISESTRETCH@ | fast_cold | noise | printed only |
+| Noise floor, stretch | at most -152 dBc/Hz | -147.0 dBc/Hz | fast_cold | noise | printed only |
 
 Pre-trim and review figures from the same run:
 
@@ -144,7 +144,7 @@ The core is 96 by 179.1 um (17,194 um2). Each of the four outputs carries 34.3 f
 
 ## Open items
 
-`signoff/pending` lists every row not met and every part not built yet, with the best figure so far, and CI prints it. The missed rows are amp_imbalance, irr_mismatch, detector_zero and trim_range_mismatch (see Results and doc/failures.md). detector_zero and trim_range_mismatch each have three recorded attempts in doc/failures.md. The macro has no on-chip logic, so it has no OpenROAD flow, no logic bench and no logic fault.
+`signoff/pending` lists every row not met and every part not built yet, with the best figure so far, and CI prints it. The missed rows are detector_zero, trim_range_mismatch and model_agreement (see Results and doc/failures.md). detector_zero and trim_range_mismatch each have three recorded attempts in doc/failures.md. The model met model_agreement at all five corners with the earlier LO buffers and misses at the cold corners since their output tails were matched. Its MSB fault entry is therefore aimed at the typical die (`make check-model`), which agrees within 0.175 degree on the clean design and 1.52 degrees with the fault. The macro has no on-chip logic, so it has no OpenROAD flow, no logic bench and no logic fault.
 
 ## Planted faults
 
@@ -162,12 +162,13 @@ Crossed corners outside the locked five were run once with the short benches (ti
 
 ## CPU time
 
-Every command bench prints `cpu_s`. The whole-macro benches solve with KLU, which runs the extracted core 2.5 times faster than ngspice's default solver. From the final CI run on this 8-core machine:
+Every command bench prints `cpu_s`. The whole-macro benches solve with KLU, which runs the extracted core 2.5 times faster than ngspice's default solver, at a relative tolerance of 1e-4 (3e-4 was a third cheaper but moved the band-edge amplitude error by 0.03 dB). From the final CI run on this 8-core machine:
 
 | Bench | CPU time per run |
 |---|---|
-| chain | 801 to 1037 s per corner |
-| mc | 338 to 1168 s per sample, 768 s on average, 256 CPU-minutes for the 20 samples (a sample that fails trim stops after two readings) |
-| pdzero | 269 to 343 s per sample, 301 s on average, 100 CPU-minutes for the 20 samples |
+| chain | 495 to 860 s per corner |
+| mc | 226 to 747 s per sample, 501 s on average, 167 CPU-minutes for the 20 samples |
+| pdzero | 148 to 261 s per sample, 191 s on average, 64 CPU-minutes for the 20 samples |
+| model | 246 to 330 s per corner |
 
-A reading of 3.5 ns of the whole macro costs about 120 CPU-seconds, and a trim takes 4 to 8 of them. In the final CI run the spec check of signoff/caequad.toml took 61 minutes of wall time on 8 cores, and `.ci/run` stopped after 72 minutes, when that configuration failed, before signoff/ppf.toml ran. That is far over the 30 minutes aimed at.
+A reading of 3.5 ns of the whole macro costs about 60 to 100 CPU-seconds, and a trim takes 2 to 8 of them. In the final CI run the spec check of signoff/caequad.toml took 44 minutes of wall time (2657 s) on 8 cores, and `.ci/run` took @CIWALL@ in all. That is over the 30 minutes aimed at. A faster TIA output would let a reading end at 2 ns, but it saves only about a quarter of a reading (doc/failures.md).

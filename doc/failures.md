@@ -70,7 +70,7 @@ Each failure met while building caequad, with its cause and the fix. Figures com
 - **Degenerated cascode bias broke the ppf testbench's operating point.** With the cascode reference degenerated like the mirror, gmin and source stepping both failed at slow_hot in the ppf deck, though chain and trim converged. The cascode reference stays undegenerated at 8 um.
 - **A looser tolerance moved the band edge.** A relative tolerance of 3e-4 cut a reading's CPU time by a third and moved it only 0.02 degree at typical, 33 GHz, but at slow_hot, 38 GHz it moved the amplitude error from 0.239 to 0.268 dB and the phase by 0.08 degree (3e-5 gives 0.230 dB). The whole-macro benches stay at 1e-4.
 
-- **Model off at slow_cold after the LO buffer change.** The model met model_agreement at all five corners with the earlier LO buffers (0.074 to 0.268 degree, the least margin at slow_cold). With the degenerated output tails it reads 0.441 degree at slow_cold (code 0: model -5.47, transistors -5.03 degrees), with a 0.33 degree offset at code 16 and a slope error of 0.14 degree per 16 codes, while fast_hot agrees within 0.052 degree. The buffer bench that sets the model's compression, AM-PM and pull drives pure sines at 33 GHz, while in the macro the bases also carry the input buffer's harmonics, which is the likely source of the offset that the bench does not see. Open.
+- **Model off at the cold corners after the LO buffer change.** The model met model_agreement at all five corners with the earlier LO buffers (0.074 to 0.268 degree, the least margin at slow_cold). With the degenerated output tails the final CI run reads 0.446 degree at fast_cold and 0.441 degree at slow_cold, both at code 0 (slow_cold: model -5.47, transistors -5.03 degrees), with offsets of 0.39 and 0.33 degree at code 16, while fast_hot agrees within 0.052 degree. The buffer bench that sets the model's compression, AM-PM and pull drives pure sines at 33 GHz, while in the macro the bases also carry the input buffer's harmonics, which is the likely source of the offset that the bench does not see. Open.
 
 ## Whole macro
 
