@@ -166,9 +166,17 @@ def model_fits(spec):
             if "_sample_" in corner:
                 continue
             try:
-                fits[corner] = json.loads(path.read_text())
+                record = json.loads(path.read_text())
             except json.JSONDecodeError as error:
                 raise PlotError(f"{path}: not JSON ({error})") from None
+
+            # the model bench stores each parameter with its unit, and predict takes the bare values
+            if isinstance(record, dict) and isinstance(record.get("parameters"), dict):
+                try:
+                    record = {name: entry["value"] for name, entry in record["parameters"].items()}
+                except (KeyError, TypeError):
+                    raise PlotError(f"{path}: a parameter has no value") from None
+            fits[corner] = record
     return fits
 
 
@@ -190,18 +198,28 @@ def load_model():
 def predicted(predict, fit, codes, frequencies_hz, corner):
     """Phase error (deg), amplitude error (dB) and detector voltage (V) of the model at matching points."""
     codes, frequencies_hz = np.broadcast_arrays(np.asarray(codes, dtype=int), np.asarray(frequencies_hz, dtype=float))
+
+    # predict fills a grid with codes down and frequencies across, so ask once for the distinct values
+    distinct_codes, code_rows = np.unique(codes, return_inverse=True)
+    distinct_frequencies, frequency_columns = np.unique(frequencies_hz, return_inverse=True)
+    grid = (distinct_codes.size, distinct_frequencies.size)
     try:
-        parts = [np.asarray(part, dtype=float) for part in predict(fit, codes, frequencies_hz)]
-    except (KeyError, TypeError, ValueError) as error:
+        parts = [np.asarray(part, dtype=float) for part in predict(fit, distinct_codes, distinct_frequencies)]
+    except (KeyError, TypeError, ValueError, RuntimeError) as error:
         raise PlotError(f"model at {corner}: predict failed on this fit or gave no three arrays ({error!r})") from None
     if len(parts) != 3:
         raise PlotError(f"model at {corner}: predict gave {len(parts)} arrays, not 3")
+    points = []
     for name, part in zip(("phase error", "amplitude error", "detector voltage"), parts):
-        if part.shape != codes.shape:
-            raise PlotError(f"model at {corner}: {name} has shape {part.shape} for {codes.shape} points")
+        try:
+            part = part.reshape(grid) if part.size == grid[0] * grid[1] else np.broadcast_to(part, grid)
+        except ValueError:
+            raise PlotError(f"model at {corner}: {name} has shape {part.shape} for a grid of {grid[0]} codes "
+                            f"by {grid[1]} frequencies") from None
         if not np.all(np.isfinite(part)):
             raise PlotError(f"model at {corner}: {name} is not finite at every point")
-    return parts
+        points.append(part[code_rows.reshape(codes.shape), frequency_columns.reshape(codes.shape)])
+    return points
 
 
 def pretrim_irr(predict, fit, corner):

@@ -16,14 +16,14 @@ The macro holds its trim code on pins and contains no on-chip logic. For that re
 
 ## Blocks
 
-| Block | Circuit | Current at typical |
+| Block | Circuit | Design current |
 |---|---|---|
-| caequad_bias | sg13_hv_pmos mirror of the 100 uA reference into every block, and the common-mode level vcm (about 1.35 V) for the PPF and the LO buffer bases | about 0.7 mA |
-| caequad_inbuf | cascode npn13G2 pair with 50 ohm emitter degeneration and an on-chip 100 ohm termination, AC-coupled in and out | about 6.0 mA |
-| caequad_ppf | two-stage RC-CR filter of rsil and cap_cmim with four 5-bit banks, one on each output phase (the I banks are tied to code 16) | none |
-| caequad_lobuf (two) | pre-stage pair and cascode output pair with a de-Q'd coil load | about 5.0 mA each |
-| caequad_pd | two Gilbert multipliers with swapped ports and summed collectors | about 1.35 mA |
-| caequad_tia | folded common-gate sg13_hv_pmos TIA with an NPN booster, 1.5 kohm loads | about 1.7 mA |
+| caequad_bias | sg13_hv_pmos mirror of the 100 uA reference into every block, and the common-mode level vcm (an HBT Vbe plus 0.6 V on rppd, about 1.35 V) for the PPF and the LO buffer bases | about 0.7 mA |
+| caequad_inbuf | cascode npn13G2 pair with 50 ohm rppd emitter degeneration and an on-chip 100 ohm rppd termination, AC-coupled in and out | about 6.0 mA |
+| caequad_ppf | two-stage RC-CR filter of rsil and cap_cmim with four 5-bit banks, one on each output phase (the I banks are tied to code 16). Each unit is a 1.15 um cap_cmim in series with a 3.5 kohm rppd that a 9 um sg13_hv_nmos switch bridges. | none |
+| caequad_lobuf (two) | pre-stage pair with rppd loads under a common-mode drop resistor and a 267 ohm rppd tail, and a cascode output pair with a 350 ohm de-Q resistor across its coils. The output tail runs through a 50 ohm rsil into a mirror with about 0.12 V of rppd source degeneration, like its reference, so that the I and Q tails match. | about 2.0 + 3.0 mA each |
+| caequad_pd | two Gilbert multipliers with swapped ports and summed collectors, a 200 ohm rppd in each tail and 330 ohm rppd strips delaying the quad drive | about 1.35 mA |
+| caequad_tia | folded common-gate sg13_hv_pmos TIA with an NPN booster, 1.5 kohm rppd loads | about 1.7 mA |
 
 The coils sit at the macro's top level, outside the drawn PPF core. Every figure in this datasheet was simulated with them as lumped inductors with a series resistor that gives Q = 10 at 33 GHz.
 
@@ -42,34 +42,25 @@ The coils sit at the macro's top level, outside the drawn PPF core. Every figure
 | ibias | input | 100 uA drawn out of the pin | reference current for every block |
 | code4 to code0 | input | 0 or vcc, static | Q trim code, binary, code4 is the MSB, code 16 is the balanced filter |
 | i_p, i_n, q_p, q_n | output | at least 250 mV peak differential per phase at 38 GHz | DC level vcc through the output coils, and i_p - i_n leads q_p - q_n by 90 degrees (I = cos, Q = sin) |
-| pd_p, pd_n | output | differential DC, about 5 mV per code near the zero | to your monitor ADC, simulated with 0.5 pF per pin |
+| pd_p, pd_n | output | differential DC, 3.9 to 4.6 mV per code near the zero (extracted, final CI run) | to your monitor ADC, simulated with 0.5 pF per pin |
 
 The outputs sit at vcc, so your switching quads must be AC-coupled and must bias their own bases at least 0.3 V below their collectors at every corner. The testbenches' quads sit 0.7 V below their supply through rppd, with the collectors 0.2 V below it. A quad whose bases sit at vcc runs in soft saturation, which raises its capacitance and its mismatch on the LO nodes and uses up trim range.
 
-Keep the load on pd_p and pd_n close to the 0.5 pF per pin of the testbenches. The TIA output pole is near 200 MHz with that load, and a reading is taken 3 ns after a code change, so a heavier load leaves the reading unsettled.
+Keep the load on pd_p and pd_n close to the 0.5 pF per pin of the testbenches. The TIA output pole sits at 183 to 225 MHz over the corners with that load (schematic, final CI run), and a reading is taken 3 ns after a code change, so a heavier load leaves the reading unsettled.
 
 ## Conventions
 
 The phase error is the angle by which i_p - i_n leads q_p - q_n, less 90 degrees. The amplitude error is 20 log10 of the I amplitude over the Q amplitude. IRR is the usual image rejection ratio computed from the two. The chain testbench treats a reversed phase order (Q leading I) as an error, not as a large phase error.
 
-Each figure is marked with its view:
+Every figure in this datasheet comes from the final CI run (commit 0870001). That run is `.ci/run` in a fresh clone of the tree, which calls `signoff run` on the macro's configuration over the five corners below, with 20 fixed-seed mismatch samples at typical. The model figures come from the model bench of that run, and the model's figures at other codes and frequencies are evaluated from the fits it wrote. Each figure is marked with its view:
 
 | View | Meaning |
 |---|---|
-| model | the Verilog-A model |
-| schematic | every block from its xschem schematic, the PPF core included |
+| model | the Verilog-A model, fitted by the model bench at the corner's supply and temperature |
+| schematic | every block from its xschem schematic |
 | extracted | every block from its schematic, except the PPF core, which is simulated from its layout extraction (capacitance only). The macro is signed off in this view. |
 
-In every view the coils are lumped models with Q = 10, and the mixer quads and the ADC pins are the loads. Every figure is simulated in ngspice, and no silicon has been measured.
-
-Each figure also names the run that made it:
-
-| Run | What it is |
-|---|---|
-| CI | the final CI run of the tree at commit 2593800 (`.ci/run` in a fresh clone), `signoff run signoff/caequad.toml` over the five corners below and 20 fixed-seed mismatch samples at typical |
-| PPF | the last whole `signoff run signoff/ppf.toml` on the PPF core alone, which passed with the trim unit at 1.14 by 1.145 um. It was not repeated after the unit became 1.15 um square, because the final CI run stopped before that configuration. |
-| sim | `signoff sim signoff/caequad.toml trim` and `signoff sim signoff/caequad.toml tia` at typical, on the circuit of commit 2593800, run on 2026-12-20 for this datasheet. These are not sign-off runs. |
-| earlier | a run from before the macro simulated the drawn PPF core, of which only the figure quoted is recorded |
+Every testbench of the macro that contains the PPF core uses the extracted core, so the final CI run gives no figure of the schematic core. The TIA testbench holds only the bias cell, the detector and the TIA, so its figures are marked schematic. In every view the coils are lumped models with Q = 10, and the mixer quads and the ADC pins are the loads. Every figure is simulated in ngspice, and no silicon has been measured.
 
 | Corner | MOS | res, cap, HBT | vcc | Temperature |
 |---|---|---|---|---|
@@ -79,7 +70,31 @@ Each figure also names the run that made it:
 | fast_hot | ff | bcs | 2.63 V | 85 C |
 | fast_cold | ff | bcs | 2.63 V | -40 C |
 
-The Verilog-A model is not built yet, so every model column reads "not yet run".
+## Specification rows
+
+The rows below are judged by `signoff run` in the final CI run (commit 0870001). A row holds at every corner unless it names one, and the mismatch rows hold for every one of the 20 samples at typical.
+
+| Row | Limit | Result | Where | Bench | View | Status |
+| --- | --- | --- | --- | --- | --- | --- |
+| function_typ | at least 34 dB | 48.6 dB | typical | chain | extracted | met |
+| function | at least 34 dB | 46.6 dB (46.6 to 54.0 elsewhere) | slow_cold | chain | extracted | met |
+| irr_band | at least 34 dB | 37.2 dB (44.6 to 48.1 elsewhere) | slow_hot | chain | extracted | met |
+| irr_mismatch | at least 32 dB | 32.1 dB | typical sample 18 | mc | extracted | met |
+| amp_imbalance | at most 0.25 dB | 0.239 dB (0.021 to 0.079 elsewhere) | slow_hot | chain | extracted | met |
+| detector_zero | at most 0.7 deg | 1.41 deg | typical sample 5 | pdzero | extracted | missed |
+| trim_step | at most 0.35 deg | 0.331 deg (0.267 to 0.316 elsewhere) | slow_hot | trim | extracted | met |
+| trim_range | at least 1 code | 14 codes (14 to 15 elsewhere) | typical | chain | extracted | met |
+| trim_range_mismatch | at least 1 code | 0 codes | typical sample 14 | mc | extracted | missed |
+| swing | at least 250 mV | 279 mV (343 to 383 elsewhere) | slow_hot | chain | extracted | met |
+| vce | at most 1.5 V | 1.454 V (1.218 to 1.442 elsewhere) | fast_hot | chain | extracted | met |
+| noise_floor_est | at most -146 dBc/Hz | -147.0 dBc/Hz (-149.2 to -148.2 elsewhere) | fast_cold | noise | extracted | met |
+| power | at most 50 mW | 47.7 mW | typical | chain | extracted | met |
+| tia_phase_margin | at least 45 deg | 64.9 deg (74.6 to 97.4 elsewhere) | slow_cold | tia | schematic | met |
+| model_agreement | at most 0.3 deg | 0.446 deg (0.052 to 0.441 elsewhere) | fast_cold | model | model against extracted | missed |
+| irr_band_stretch | at least 40 dB | 37.2 dB (44.6 to 48.1 elsewhere) | slow_hot | chain | extracted | printed only |
+| noise_floor_stretch | at most -152 dBc/Hz | -147.0 dBc/Hz (-149.2 to -148.2 elsewhere) | fast_cold | noise | extracted | printed only |
+
+The spec check ended OPEN, with 12 of its 15 items passed. The three that failed (detector_zero, trim_range_mismatch and model_agreement) stand on the project's list of open items, and the stretch rows are printed only. The run as a whole ended in SIGNOFF FAIL, because one planted-fault check failed, and it stopped before the PPF core's own configuration (see Rows not met).
 
 ## Trim at test
 
@@ -92,130 +107,329 @@ You trim each die once, at 27 C and 2.5 V, and then hold the code on the code pi
 
 The procedure never takes more than 8 readings, and a die whose zero lies near the middle of the range trims in 4 or 5. The testbenches use a threshold of 20 mV. The procedure does not depend on the detector's sign, so a detector wired with the opposite polarity still trims.
 
-A reading is the mean of pd_p - pd_n over whole LO periods, starting 3 ns after the code is applied. In the testbenches that window is 3.0 to 3.5 ns. The reading then differs from the mean over 2.5 to 3.0 ns by 0.27 to 0.44 LSB (extracted, CI), where an LSB is the difference between the readings at codes 0 and 31 over 31. Near the zero the detector gives about 5 mV per code (extracted, rounded, from a run that is not recorded), which is about 16 mV per degree at the typical step. A failed trim raises `OutOfRange` when the zero lies beyond the range and `TrimError` otherwise, and such a die is rejected.
+A reading is the mean of pd_p - pd_n over whole LO periods, starting 3 ns after the code is applied. In the testbenches that window is 3.0 to 3.5 ns. The settling error in the table below is the difference from the mean over 2.5 to 3.0 ns, in LSB, where an LSB is the difference between the readings at codes 0 and 31 over 31. Near the zero the detector gives 14.3 to 14.8 mV per degree, or 3.9 to 4.6 mV per code, over the 20 mismatch samples at typical (extracted, pdzero). A failed trim raises `OutOfRange` when the zero lies beyond the range and `TrimError` otherwise, and such a die is rejected.
 
-The detector zero is not exactly at quadrature, so the trimmed die keeps a small phase error. The detector's own figures are these:
+The detector zero is not exactly at quadrature, so the trimmed die keeps a small phase error. On the nominal die at typical, pdzero puts the zero at +0.12 deg (code 16.6), read in the clean run of the detector check (extracted, final CI run). The detector's own figures from the final CI run (commit 0870001) are these. The extracted zero comes from the chain testbench at the trim conditions, and the model's zero is where the model's detector voltage crosses zero over the codes, at 33 GHz and the corner's own supply and temperature.
 
-| Figure | Limit | Model | Schematic | Extracted | Where | Run |
-|---|---|---|---|---|---|---|
-| detector zero, nominal die, in the macro at the trim conditions | | not yet run | not run | +0.16 deg | typical | CI |
-| detector zero, worst of 20 mismatch samples | at most 0.7 deg | not yet run | not run | 1.40 deg (missed) | typical, sample 20 | CI |
-| TIA transimpedance | | not yet run | not run | 1.50 kohm | typical | sim |
-| TIA output pole with 0.5 pF per pin | | not yet run | not run | 202 MHz | typical | sim |
-| TIA phase margin of its local loop | at least 45 deg | not yet run | not run | 64.9 deg worst (74.6 to 97.4 deg at the other corners), 79.1 deg at typical | slow_cold | CI, typical from sim |
+| Figure | View | typical | slow_cold | slow_hot | fast_hot | fast_cold |
+| --- | --- | --- | --- | --- | --- | --- |
+| detector zero, nominal die, in the macro at the trim conditions (deg) | extracted | +0.12 | +0.06 | +0.06 | +0.11 | +0.11 |
+| detector zero, nominal die, 33 GHz, at the corner's own conditions (deg) | model | +0.13 | +0.15 | +0.03 | +0.12 | +0.00 |
+| detector gain (mV per degree) | model | 13.8 | 15.4 | 10.4 | 12.2 | 14.3 |
+| reading's settling error (LSB) | extracted | 0.37 | 0.43 | 0.43 | 0.27 | 0.27 |
+| TIA transimpedance (kohm) | schematic | 1.50 | 1.64 | 1.66 | 1.35 | 1.35 |
+| TIA output pole with 0.5 pF per pin (MHz) | schematic | 202 | 189 | 183 | 211 | 225 |
+| TIA phase margin (deg), at least 45 | schematic | 79.1 | 64.9 | 83.2 | 97.4 | 74.6 |
+
+The chain reads the zero at 27 C and 2.5 V, so the slow corners share one extracted figure, as do the fast ones, while the model is fitted at each corner's own supply and temperature. Over the 20 mismatch samples the zero spreads far more than over the corners (see Mismatch).
 
 ## Trim bank
 
-The code turns the Q phase at nearly constant amplitude. Phase error rises with the code, and code 16 is the balanced filter. The trim testbench takes its figures at the LO buffer bases by AC analysis at the bias point, over codes 0 to 31. The code margin comes from the chain testbench.
+The code turns the Q phase at nearly constant amplitude. Phase error rises with the code, and code 16 is the balanced filter. The trim testbench takes its figures at the LO buffer bases by AC analysis at the bias point over codes 0 to 31. The model gives its figures at the outputs, after the LO buffers, so its steps include the buffers' pull on the phase. The code margin comes from the chain testbench. All figures are from the final CI run (commit 0870001).
 
-| Figure | Limit | Model | Schematic | Extracted | Where | Run |
-|---|---|---|---|---|---|---|
-| largest step at 33 GHz | at most 0.35 deg | not yet run | not run | 0.327 deg (0.269 to 0.317 deg at the other corners) | slow_hot | CI |
-| largest step at 33 GHz | at most 0.35 deg | not yet run | not run | 0.310 deg | typical | sim |
-| smallest step at 33 GHz | | not yet run | not run | 0.248 deg | typical | sim |
-| largest step at 28 GHz and at 38 GHz | | not yet run | not run | 0.350 and 0.241 deg | typical | sim |
-| steps monotonic over codes 0 to 31 | | not yet run | not run | yes | typical | sim |
-| span from code 16 to codes 1 and 30 | | not yet run | not run | -4.34 to +3.70 deg | typical | sim |
-| phase at code 16 | | not yet run | not run | +0.04 deg | typical | sim |
-| change of Q amplitude per degree of trim | | not yet run | not run | -0.10 dB per degree | typical | sim |
-| PPF loss, input to I output, at 33 GHz | | not yet run | not run | 9.16 dB | typical | sim |
-| largest step at 33 GHz, PPF core alone | at most 0.35 deg | not yet run | not run | 0.268 deg (0.233 to 0.261 deg at the other corners), unit 1.14 by 1.145 um | slow_cold | PPF |
-| code margin of the trimmed die | at least 1 code | not yet run | not run | 14 codes (15 at the fast corners) | typical and slow corners | CI |
+| Figure | View | typical | slow_cold | slow_hot | fast_hot | fast_cold |
+| --- | --- | --- | --- | --- | --- | --- |
+| largest step at 33 GHz (deg), at most 0.35 | extracted, bases | 0.310 | 0.316 | 0.331 | 0.299 | 0.267 |
+| largest step at 33 GHz (deg) | model, outputs | 0.334 | 0.342 | 0.352 | 0.320 | 0.301 |
+| smallest step at 33 GHz (deg) | extracted, bases | 0.248 | 0.248 | 0.248 | 0.246 | 0.226 |
+| smallest step at 33 GHz (deg) | model, outputs | 0.274 | 0.276 | 0.273 | 0.270 | 0.260 |
+| largest step at 28 GHz (deg) | extracted, bases | 0.350 | 0.362 | 0.407 | 0.322 | 0.283 |
+| largest step at 28 GHz (deg) | model, outputs | 0.370 | 0.388 | 0.420 | 0.338 | 0.321 |
+| largest step at 38 GHz (deg) | extracted, bases | 0.240 | 0.252 | 0.229 | 0.231 | 0.225 |
+| largest step at 38 GHz (deg) | model, outputs | 0.262 | 0.275 | 0.252 | 0.250 | 0.249 |
+| steps monotonic over codes 0 to 31 | extracted, bases | yes | yes | yes | yes | yes |
+| steps monotonic over codes 0 to 31 | model, outputs | yes | yes | yes | yes | yes |
+| span from code 16 to codes 1 and 30 (deg) | extracted, bases | -4.34 to +3.70 | -4.41 to +3.73 | -4.56 to +3.77 | -4.21 to +3.64 | -3.79 to +3.33 |
+| span from code 16 to codes 1 and 30 (deg) | model, outputs | -4.76 to +4.04 | -4.85 to +4.08 | -4.94 to +4.07 | -4.60 to +3.96 | -4.36 to +3.79 |
+| phase at code 16 (deg) | extracted, bases | +0.04 | +0.05 | -0.20 | +0.07 | +0.14 |
+| phase at code 16 (deg) | model, outputs | -0.24 | -0.28 | -0.16 | -0.13 | +0.15 |
+| change of Q amplitude per degree of trim (dB) | extracted, bases | -0.102 | -0.109 | -0.130 | -0.088 | -0.078 |
+| PPF loss, input to I base, 33 GHz, code 16 (dB) | extracted | 9.16 | 9.36 | 9.11 | 8.84 | 8.30 |
+| code margin of the trimmed die (codes), at least 1 | extracted | 14 | 14 | 14 | 15 | 15 |
 
-The trim step also missed once outside the five corners, at 0.374 degree with ff MOS, bcs HBT, wcs res and cap, 85 C and 2.63 V (extracted, trim deck, one run at crossed corners outside CI). There fast switches meet the highest filter RC. The other five crossed corners gave 0.25 to 0.34 degree.
+The trim step also exceeds its limit at one crossed corner outside the five, with ff MOS, bcs HBT, wcs res and cap at 85 C and 2.63 V, where fast switches meet the highest filter RC. The crossed corners are not part of the final CI run, so that case is given here without a figure and stays on the project's list of open items.
+
+## Model
+
+The Verilog-A model (`make model` compiles it for ngspice) gives the phase error, the amplitude error and the detector voltage of the macro at one trim code and one LO frequency, as three node voltages at the operating point. It does not produce LO waveforms. Its PPF part solves the filter's nodal equations with the four banks and the output coils. The LO buffers appear as a compression of the amplitude error, an AM-PM term and a pull on the phase error, and the detector as a gain, a zero and a port skew.
+
+The model bench fits the model at each corner's supply and temperature. It takes the PPF from an AC analysis of the whole macro at nine codes from 28 to 38 GHz, the LO buffers from a testbench of the two buffers with their loads driven at the macro's base amplitude, and the detector from two in-context readings at codes 16 and 24. It then compares the model's phase error at 33 GHz with whole-macro transients (extracted) at codes 0, 8, 16, 24 and 31. Row model_agreement takes the largest difference. The figures below are the fits and comparisons of the final CI run (commit 0870001), with model and transistor figures given as model / extracted.
+
+| Figure | typical | slow_cold | slow_hot | fast_hot | fast_cold |
+| --- | --- | --- | --- | --- | --- |
+| agreement, largest difference over the five codes (deg), at most 0.3 | 0.175 at code 16 | 0.441 at code 0 | 0.130 at code 0 | 0.052 at code 0 | 0.446 at code 0 |
+| phase error at code 0, model against transistors (deg) | -5.33 / -5.20 | -5.47 / -5.03 | -5.45 / -5.32 | -5.05 / -5.11 | -4.51 / -4.06 |
+| phase error at code 8, model against transistors (deg) | -2.72 / -2.57 | -2.80 / -2.39 | -2.72 / -2.61 | -2.54 / -2.56 | -2.14 / -1.71 |
+| phase error at code 16, model against transistors (deg) | -0.24 / -0.06 | -0.28 / +0.05 | -0.16 / -0.10 | -0.13 / -0.12 | +0.15 / +0.54 |
+| phase error at code 24, model against transistors (deg) | +2.11 / +2.28 | +2.11 / +2.34 | +2.23 / +2.23 | +2.17 / +2.18 | +2.35 / +2.73 |
+| phase error at code 31, model against transistors (deg) | +4.07 / +4.24 | +4.08 / +4.27 | +4.19 / +4.14 | +4.09 / +4.13 | +4.20 / +4.52 |
+| amplitude error, largest difference over the five codes (dB) | 0.019 | 0.028 | 0.015 | 0.015 | 0.007 |
+| PPF fit residual, phase (deg) and amplitude (dB) | 0.066, 0.006 | 0.052, 0.004 | 0.121, 0.013 | 0.069, 0.004 | 0.016, 0.001 |
+| LO buffer compression of the amplitude error | 18.6 | 18.9 | 6.7 | 20.4 | 103.7 |
+| LO buffer AM-PM (deg per dB) | +0.387 | +0.449 | +0.445 | +0.276 | +0.147 |
+| LO buffer pull on the phase error | +0.005 | +0.014 | +0.002 | +0.007 | +0.043 |
+| detector gain (mV per degree) and zero (deg) | 13.78, +0.144 | 15.44, +0.169 | 10.39, +0.027 | 12.17, +0.130 | 14.27, +0.003 |
+
+The model meets model_agreement at three corners (0.052 to 0.175 deg) and misses it at slow_cold and fast_cold, where it reads 0.441 and 0.446 deg at code 0. At both corners the model sits below the transistors at every one of the five codes, by 0.19 to 0.45 deg. The Design failures document (section LO gain path) traces the miss at slow_cold to the LO buffer testbench that sets the model's compression, AM-PM and pull. That testbench drives pure sines, while in the macro the bases carry the input buffer's harmonics, and the offset that it misses grew with the degenerated output tails. The model bench fits the LO buffers and the detector at 33 GHz and compares the model with the transistors only there. Over the band after trim the model's phase error differs from the chain's by up to 0.60 deg (fast_hot, 28 GHz) and its amplitude error by up to 0.130 dB (slow_hot, 38 GHz), so the model's figures away from 33 GHz are estimates.
 
 ## Before trim
 
-The chain testbench measures the die before trim only at 33 GHz and code 16. Figures before trim at the other frequencies and codes will come from the model.
+The chain testbench measures the die before trim only at 33 GHz and code 16, in the extracted view, and at the trim conditions, so the slow corners share one figure, as do the fast ones. The model is evaluated at each corner's own supply and temperature, and it gives the other frequencies. The figures are from the final CI run (commit 0870001), the model's from the fits of that run.
 
-| Figure | Model | Schematic | typical | slow_cold | slow_hot | fast_hot | fast_cold | Run |
-|---|---|---|---|---|---|---|---|---|
-| phase error at 33 GHz, code 16, outputs (deg, magnitude) | not yet run | not run | 0.09 | 0.16 | 0.16 | 0.06 | 0.06 | CI, extracted |
-| phase error at 33 GHz, code 16, 20 mismatch samples | not yet run | not run | 2.1 deg rms, 4.6 deg worst | | | | | CI, extracted |
+| Figure | View | typical | slow_cold | slow_hot | fast_hot | fast_cold |
+| --- | --- | --- | --- | --- | --- | --- |
+| phase error at 33 GHz, code 16, outputs (deg) | extracted | -0.06 | -0.12 | -0.12 | +0.14 | +0.14 |
+| phase error at 33 GHz, code 16, outputs (deg) | model | -0.24 | -0.28 | -0.16 | -0.13 | +0.15 |
+| amplitude error at 33 GHz, code 16, outputs (dB) | extracted | -0.054 | -0.054 | -0.054 | -0.020 | -0.020 |
+| amplitude error at 33 GHz, code 16, outputs (dB) | model | -0.038 | -0.038 | +0.015 | -0.036 | -0.000 |
+| IRR at 33 GHz, code 16 (dB) | extracted | 50.0 | 49.7 | 49.7 | 55.5 | 55.5 |
+| IRR at 33 GHz, code 16 (dB) | model | 50.4 | 49.7 | 55.7 | 52.6 | 57.7 |
 
-| Frequency (GHz) | Phase error, model | Amplitude error, model | IRR, model |
-|---|---|---|---|
-| 28, 30, 32, 33, 34, 36, 38 | not yet run | not yet run | not yet run |
+Before trim, over the band at code 16 (model, from the fits of the final CI run, commit 0870001). Each cell gives the IRR in dB, then the phase error in degrees and the amplitude error in dB at the outputs.
+
+| GHz | typical | slow_cold | slow_hot | fast_hot | fast_cold |
+| --- | --- | --- | --- | --- | --- |
+| 28 | 51.3 (-0.19, -0.037) | 51.0 (-0.22, -0.035) | 47.5 (-0.29, -0.058) | 54.9 (-0.07, -0.030) | 54.8 (+0.21, +0.006) |
+| 30 | 50.5 (-0.23, -0.039) | 50.0 (-0.26, -0.038) | 51.0 (-0.25, -0.031) | 53.4 (-0.10, -0.034) | 55.9 (+0.18, +0.003) |
+| 32 | 50.3 (-0.24, -0.039) | 49.7 (-0.28, -0.038) | 55.6 (-0.19, -0.001) | 52.7 (-0.13, -0.035) | 57.0 (+0.16, +0.001) |
+| 33 | 50.4 (-0.24, -0.038) | 49.7 (-0.28, -0.038) | 55.7 (-0.16, +0.015) | 52.6 (-0.13, -0.036) | 57.7 (+0.15, -0.000) |
+| 34 | 50.6 (-0.24, -0.037) | 49.8 (-0.28, -0.037) | 53.4 (-0.13, +0.032) | 52.6 (-0.14, -0.035) | 58.3 (+0.14, -0.001) |
+| 36 | 51.2 (-0.23, -0.033) | 50.3 (-0.27, -0.034) | 48.3 (-0.06, +0.066) | 52.8 (-0.14, -0.034) | 59.6 (+0.12, -0.003) |
+| 38 | 52.1 (-0.21, -0.029) | 51.0 (-0.25, -0.030) | 44.6 (-0.00, +0.102) | 53.4 (-0.13, -0.031) | 60.8 (+0.10, -0.004) |
 
 ## After trim
 
-The chain testbench trims the die through the tester procedure at 27 C and 2.5 V at the corner's process, then holds the code and evaluates 28, 30, 32, 33, 34, 36 and 38 GHz at the corner's supply and temperature. It prints the phase and amplitude error at every one of those frequencies, but only after trim. For the CI run only the worst figure of each corner is recorded, and the tables give those. The IRR plot below is drawn from the per-frequency figures of a run whose folder is kept.
+The chain testbench trims the die through the tester procedure at 27 C and 2.5 V at the corner's process, then holds the code and evaluates 28, 30, 32, 33, 34, 36 and 38 GHz at the corner's supply and temperature. The slow corners share one trim, as do the fast ones, because trim runs at 27 C and 2.5 V at the corner's process. The power limit applies at typical only. Per corner, all extracted and from the final CI run (commit 0870001):
 
-| Figure | Limit | Model | Schematic | Extracted | Where | Run |
-|---|---|---|---|---|---|---|
-| IRR at 33 GHz | at least 34 dB | not yet run | not run | 45.8 dB | typical | CI |
-| IRR at 33 GHz, every corner | at least 34 dB | not yet run | not run | 44.5 to 56.6 dB | worst at slow_cold | CI |
-| IRR, worst over 28 to 38 GHz | at least 34 dB | not yet run | not run | 36.5 dB (44.3 to 48.5 dB at the other corners) | slow_hot, 38 GHz | CI |
-| amplitude error, worst over the band | at most 0.25 dB | not yet run | 0.183 dB (earlier) | 0.259 dB, missed (0.04 to 0.09 dB at the other corners) | slow_hot, 38 GHz | CI |
-| IRR, worst of 20 mismatch samples at 33 GHz | at least 32 dB | not yet run | not run | 28.9 dB, missed | typical, sample 12 | CI |
-| swing per phase at 38 GHz | at least 250 mV peak | not yet run | not run | 296 mV (357 to 422 mV at the other corners) | slow_hot | CI |
-| largest HBT Vce with swing | at most 1.5 V | not yet run | not run | 1.483 V | fast_cold | CI |
-| supply power, LO at 33 GHz | at most 50 mW | not yet run | not run | 47.9 mW | typical | CI |
-| additive noise floor at each output, estimate | at most -146 dBc/Hz | not yet run | not run | -147.6 dBc/Hz (-148.4 to -149.3 at the other corners) | fast_cold | CI |
+| Figure | typical | slow_cold | slow_hot | fast_hot | fast_cold |
+| --- | --- | --- | --- | --- | --- |
+| trimmed code (readings taken) | 17 (4) | 17 (5) | 17 (5) | 16 (8) | 16 (8) |
+| phase error at the trimmed code, trim conditions (deg) | +0.24 | +0.20 | +0.20 | +0.13 | +0.13 |
+| worst phase error over the band (deg, magnitude) | 0.27 | 0.41 | 0.22 | 0.67 | 0.59 |
+| worst amplitude error at the outputs over the band (dB) | 0.068 | 0.079 | 0.239 | 0.079 | 0.021 |
+| worst amplitude error between the LO buffer stages (dB) | 0.28 | 0.32 | 0.53 | 0.35 | 0.18 |
+| worst amplitude error at the LO buffer bases (dB) | 0.78 | 0.77 | 0.79 | 0.79 | 0.63 |
+| least LO buffer base amplitude (mV peak differential) | 117 | 99 | 110 | 133 | 122 |
+| compression at 38 GHz, pre-stage x output stage | 1.86 x 4.11 | 1.74 x 4.09 | 1.50 x 2.20 | 1.95 x 4.37 | 2.82 x 8.24 |
+| swing per phase at 38 GHz (mV peak) | 346 | 343 | 279 | 346 | 383 |
+| largest HBT Vce with swing (V) | 1.218 | 1.370 | 1.257 | 1.454 | 1.442 |
+| largest HBT Vbc with swing (V) | 0.25 | 0.28 | 0.24 | 0.25 | 0.31 |
+| largest mixer quad Vbc with swing (V) | -0.25 | -0.30 | -0.36 | -0.20 | -0.16 |
+| least MOS Vds - Vdsat (mV) | 123 | 74 | 113 | 71 | 138 |
+| supply power, LO at 33 GHz (mW) | 47.7 | 43.8 | 43.8 | 52.1 | 51.8 |
+| noise floor estimate at each output (dBc/Hz) | -148.4 | -148.2 | -149.2 | -148.5 | -147.0 |
 
 The noise floor is an estimate from .noise at the bias point, because ngspice has no periodic noise analysis. Each contribution is referred to the carrier at its own node, so the limiting buffers' small-signal gain does not inflate the upstream part.
 
-Per corner, all extracted and from the CI run:
+The tables below give each frequency after trim, as extracted / model. The extracted figures are printed by the chain testbench, and the model's are evaluated at the code that the chain's trim chose at that corner, from the fits of the final CI run (commit 0870001).
 
-| Figure | typical | slow_cold | slow_hot | fast_hot | fast_cold |
-|---|---|---|---|---|---|
-| trimmed code (readings taken) | 17 (5) | 17 (5) | 17 (5) | 16 (4) | 16 (4) |
-| detector zero in the macro at the trim conditions (deg) | +0.17 | +0.10 | +0.10 | +0.19 | +0.19 |
-| phase error at the trimmed code, trim conditions (deg) | +0.21 | +0.15 | +0.15 | +0.06 | +0.06 |
-| worst phase error over the band (deg, magnitude) | 0.21 | 0.38 | 0.14 | 0.48 | 0.41 |
-| worst amplitude error at the LO buffer bases (dB) | 0.79 | 0.78 | 0.79 | 0.80 | 0.63 |
-| least LO buffer base amplitude (mV peak differential) | 117 | 99 | 108 | 133 | 122 |
-| compression of the amplitude error at 38 GHz, pre-stage x output stage | 2.07 x 3.52 | 1.86 x 3.69 | 1.41 x 2.15 | 2.21 x 3.34 | 4.02 x 3.48 |
-| largest HBT Vbc with swing (V) | 0.25 | 0.27 | 0.24 | 0.25 | 0.35 |
-| largest mixer quad Vbc with swing (V) | -0.23 | -0.29 | -0.35 | -0.18 | -0.13 |
-| least MOS Vds - Vdsat (mV) | 123 | 74 | 113 | 71 | 138 |
-| supply power (mW) | 47.9 | 43.1 | 44.2 | 52.7 | 52.0 |
+Phase error after trim (deg):
 
-The slow corners share one trim, as do the fast ones, because trim runs at 27 C and 2.5 V at the corner's process. The power limit applies at typical only. On the schematic PPF core the compression at slow_hot and 38 GHz was 4.1 times, 1.54 x 2.67 (earlier). The drawn core's 34 fF of wiring per output costs about 1.3 dB of base drive there, and the extracted figure is 3.0 times, 1.41 x 2.15 (CI).
+| GHz | typical | slow_cold | slow_hot | fast_hot | fast_cold |
+| --- | --- | --- | --- | --- | --- |
+| 28 | -0.27 / +0.17 | -0.02 / +0.15 | -0.06 / +0.11 | -0.67 / -0.07 | -0.23 / +0.21 |
+| 30 | +0.04 / +0.12 | +0.38 / +0.09 | +0.14 / +0.12 | -0.45 / -0.10 | +0.03 / +0.18 |
+| 32 | +0.24 / +0.08 | +0.41 / +0.04 | +0.22 / +0.14 | -0.16 / -0.13 | +0.40 / +0.16 |
+| 33 | +0.25 / +0.06 | +0.35 / +0.03 | +0.20 / +0.15 | -0.12 / -0.13 | +0.54 / +0.15 |
+| 34 | +0.21 / +0.05 | +0.28 / +0.01 | +0.16 / +0.16 | -0.08 / -0.14 | +0.59 / +0.14 |
+| 36 | +0.06 / +0.03 | +0.06 / -0.00 | +0.05 / +0.18 | -0.16 / -0.14 | +0.55 / +0.12 |
+| 38 | -0.04 / +0.02 | -0.07 / -0.01 | -0.08 / +0.21 | -0.23 / -0.13 | +0.35 / +0.10 |
 
-| Frequency (GHz) | After trim, model | After trim, extracted |
-|---|---|---|
-| 28, 30, 32, 34, 36 | not yet run | printed per corner by the chain (phase_err_NNg_deg, amp_err_NNg_db), not recorded for the CI run |
-| 33 | not yet run | IRR 44.5 to 56.6 dB, 45.8 dB at typical (CI) |
-| 38 | not yet run | IRR 36.5 dB and amplitude error 0.259 dB at slow_hot, swing 296 mV at slow_hot (CI) |
+Amplitude error after trim at the outputs (dB):
+
+| GHz | typical | slow_cold | slow_hot | fast_hot | fast_cold |
+| --- | --- | --- | --- | --- | --- |
+| 28 | -0.014 / -0.036 | -0.010 / -0.034 | -0.036 / -0.056 | -0.013 / -0.030 | +0.021 / +0.006 |
+| 30 | -0.027 / -0.038 | -0.031 / -0.037 | -0.026 / -0.027 | -0.019 / -0.034 | +0.011 / +0.003 |
+| 32 | -0.045 / -0.037 | -0.056 / -0.037 | -0.003 / +0.004 | -0.022 / -0.035 | +0.002 / +0.001 |
+| 33 | -0.052 / -0.036 | -0.062 / -0.036 | +0.017 / +0.021 | -0.044 / -0.036 | -0.001 / -0.000 |
+| 34 | -0.056 / -0.035 | -0.069 / -0.035 | +0.044 / +0.038 | -0.052 / -0.035 | +0.002 / -0.001 |
+| 36 | -0.064 / -0.032 | -0.070 / -0.032 | +0.121 / +0.073 | -0.072 / -0.034 | -0.010 / -0.003 |
+| 38 | -0.068 / -0.027 | -0.079 / -0.028 | +0.239 / +0.109 | -0.079 / -0.031 | -0.021 / -0.004 |
+
+IRR after trim (dB):
+
+| GHz | typical | slow_cold | slow_hot | fast_hot | fast_cold |
+| --- | --- | --- | --- | --- | --- |
+| 28 | 52.1 / 51.9 | 64.5 / 52.5 | 53.4 / 49.5 | 44.6 / 54.9 | 52.7 / 54.8 |
+| 30 | 55.9 / 52.4 | 48.5 / 53.0 | 54.2 / 54.4 | 47.8 / 53.4 | 63.5 / 55.9 |
+| 32 | 49.5 / 53.0 | 46.4 / 53.3 | 54.4 / 58.1 | 54.4 / 52.7 | 49.2 / 57.0 |
+| 33 | 48.6 / 53.3 | 46.6 / 53.5 | 54.0 / 55.1 | 51.2 / 52.6 | 46.6 / 57.7 |
+| 34 | 48.6 / 53.7 | 46.6 / 53.8 | 50.8 / 51.8 | 50.3 / 52.6 | 45.8 / 58.3 |
+| 36 | 48.6 / 54.7 | 47.8 / 54.6 | 43.1 / 47.0 | 47.1 / 52.8 | 46.3 / 59.6 |
+| 38 | 48.1 / 56.2 | 46.8 / 55.7 | 37.2 / 43.7 | 46.0 / 53.4 | 49.7 / 60.8 |
+
+Amplitude error at the LO buffer bases after trim (dB, extracted only, because the model gives only the outputs):
+
+| GHz | typical | slow_cold | slow_hot | fast_hot | fast_cold |
+| --- | --- | --- | --- | --- | --- |
+| 28 | -0.75 | -0.74 | -0.39 | -0.67 | +0.63 |
+| 30 | -0.78 | -0.77 | -0.17 | -0.76 | +0.30 |
+| 32 | -0.76 | -0.77 | +0.06 | -0.79 | +0.03 |
+| 33 | -0.74 | -0.75 | +0.18 | -0.79 | -0.08 |
+| 34 | -0.71 | -0.72 | +0.30 | -0.79 | -0.19 |
+| 36 | -0.62 | -0.65 | +0.55 | -0.74 | -0.36 |
+| 38 | -0.52 | -0.56 | +0.79 | -0.68 | -0.50 |
+
+The amplitude error at the outputs is largest at slow_hot and 38 GHz, where the bases carry +0.79 dB and the two LO buffer stages compress it 3.29 times in all (1.50 x 2.20), which leaves +0.239 dB against the 0.25 dB limit (extracted). The largest phase error after trim is -0.67 deg at fast_hot and 28 GHz (extracted).
 
 ## Mismatch
 
-The mismatch run holds 20 fixed-seed samples at typical, each trimmed by the tester procedure in the whole macro and evaluated at 33 GHz (extracted, CI).
+The mismatch run holds 20 fixed-seed samples at typical. Each sample is trimmed by the tester procedure in the whole macro and evaluated at 33 GHz (mc), and its detector zero is found in the macro at the trim conditions (pdzero). Every figure is extracted and from the final CI run (commit 0870001).
 
 | Figure | Result |
 |---|---|
-| phase error before trim, code 16, outputs | 2.1 deg rms, 4.6 deg worst |
-| IRR after trim | 28.9 dB worst (sample 12, 0.60 dB of amplitude error at code 30), 30.8 and 30.6 dB (samples 4 and 5, 0.49 dB of amplitude error), 16 samples at 36.9 dB or better |
-| code margin | 0 codes for samples 7, 8 and 20, whose zero lies beyond the code range, and 1 to 15 codes for the rest |
-| detector zero referred to phase | mean +0.32 deg, sigma 0.66 deg, 1.40 deg worst (sample 20), 7 of 20 samples over 0.7 deg |
+| phase error before trim, code 16, outputs | 2.05 deg rms, mean -0.92 deg, -3.65 deg worst |
+| IRR after trim | 32.1 dB worst (sample 18), 35.7 dB next (sample 7), 18 of 20 samples at 36 dB or better |
+| amplitude error after trim | 0.15 dB rms, 0.39 dB worst |
+| code margin | 0 codes for sample 14, whose zero lies beyond the code range, and 3 to 15 codes for the rest |
+| detector zero referred to phase | mean +0.11 deg, sigma 0.72 deg, +1.41 deg worst (sample 5), 5 of 20 samples over 0.7 deg |
 
-The trim range of about -4.3 to +3.7 degrees covers a pre-trim spread of about 1.5 degrees rms, not the 2.1 degrees measured, so the three samples whose zero lies beyond it fail at test. The samples that miss the IRR limit trim well in phase but keep 0.5 to 0.6 dB of amplitude error at the outputs. A limiting pair's swing follows its own tail current, so a mismatch between the I and Q output-stage tails passes straight to the outputs, and no limiting removes it.
+Sample 14 reads the same sign at codes 0 and 31, because its zero lies beyond code 31, so the tester procedure rejects it (OutOfRange) and the chain holds the nearer end to show the shortfall. A 5-bit bank whose largest step stays under 0.35 degree spans at most 31 x 0.35 = 10.9 degrees, so it covers 3.5 sigma of the pre-trim spread only when that spread falls to about 1.5 degrees rms, against the 2.05 degrees of this run. After trim the phase error of each sample follows its own detector zero within about half a step, so the detector zero sets most of the residual phase error. The worst IRR, 32.1 dB at sample 18, comes from +1.17 deg of phase error and -0.39 dB of amplitude error, and the amplitude error alone would hold it to 32.9 dB.
+
+Per sample (extracted, final CI run, commit 0870001). The trimmed phase error is read at the trim conditions, and the amplitude error and IRR at 33 GHz with the code held.
+
+| Sample | Phase error before trim, code 16 (deg) | Trimmed code (readings) | Code margin | Phase error at the trimmed code (deg) | Amplitude error after trim (dB) | IRR after trim (dB) | Detector zero, pdzero (deg) | Zero at code |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| 1 | -3.65 | 27 (4) | 4 | -0.38 | -0.13 | 41.7 | -0.37 | 27.1 |
+| 2 | -1.22 | 22 (7) | 9 | +0.61 | -0.05 | 44.4 | +0.54 | 21.8 |
+| 3 | -3.51 | 26 (6) | 5 | -0.47 | -0.21 | 37.9 | -0.47 | 26.1 |
+| 4 | +1.15 | 14 (4) | 14 | +0.54 | -0.11 | 42.2 | +0.41 | 13.6 |
+| 5 | -2.22 | 28 (6) | 3 | +1.30 | +0.18 | 36.4 | +1.41 | 28.5 |
+| 6 | +0.11 | 18 (6) | 13 | +0.73 | -0.06 | 42.6 | +0.68 | 17.9 |
+| 7 | +0.02 | 14 (7) | 14 | -0.61 | -0.27 | 35.7 | -0.65 | 13.9 |
+| 8 | +2.58 | 8 (4) | 8 | +0.09 | -0.13 | 42.7 | -0.04 | 7.6 |
+| 9 | +0.69 | 11 (4) | 11 | -0.84 | -0.17 | 38.2 | -0.70 | 11.5 |
+| 10 | -2.91 | 22 (7) | 9 | -1.15 | -0.01 | 40.0 | -1.19 | 21.9 |
+| 11 | -1.06 | 20 (5) | 11 | +0.15 | -0.05 | 49.4 | +0.21 | 20.2 |
+| 12 | +0.40 | 16 (8) | 15 | +0.41 | +0.11 | 42.8 | +0.38 | 15.9 |
+| 13 | +0.95 | 11 (4) | 11 | -0.56 | -0.14 | 40.5 | -0.47 | 11.3 |
+| 14 | -3.60 | none, 31 held | 0 | +0.74 | -0.05 | 43.2 | +0.80 | 31.2 |
+| 15 | -0.45 | 16 (8) | 15 | -0.45 | +0.05 | 46.4 | -0.55 | 15.7 |
+| 16 | -1.99 | 24 (5) | 7 | +0.36 | +0.04 | 48.2 | +0.34 | 23.9 |
+| 17 | +2.12 | 9 (4) | 9 | -0.01 | -0.06 | 50.0 | +0.02 | 9.2 |
+| 18 | -2.40 | 28 (6) | 3 | +1.17 | -0.39 | 32.1 | +1.05 | 27.7 |
+| 19 | -1.59 | 20 (5) | 11 | -0.39 | +0.09 | 44.4 | -0.51 | 19.6 |
+| 20 | -1.78 | 26 (6) | 5 | +1.13 | -0.01 | 40.0 | +1.24 | 26.5 |
+
+## EVM estimate
+
+`make evm` turns the model fits of the final CI run (commit 0870001) and the spread of its mismatch run into the image-limited EVM of a 64-QAM link, EVM = 10^(-IRR/20). Before trim the die sits at code 16, and the spread column adds the pre-trim phase spread of the 20 mismatch samples at typical to every corner. After trim the die sits at the code where the model's detector reads nearest zero at 33 GHz, and the quantization column adds a uniform error of one step. Every figure in the table is model.
+
+The pre-trim phase spread that `make evm` takes from the mismatch run is 1.88 deg (1 sigma, extracted), with a mean of -0.92 deg over the 20 samples. The trimmed code comes from the model's own detector, so it can differ by one from the code that the chain's trim chose.
+
+| Corner | GHz | Code | EVM before trim, nominal (%) | EVM before trim, with spread (%) | EVM after trim, nominal (%) | EVM after trim, with quantization (%) | Phase after trim (deg) | Amplitude after trim (dB) |
+|---|---|---|---|---|---|---|---|---|
+| fast_cold | 28 | 15 | 0.18 | 1.65 | 0.10 | 0.13 | -0.114 | +0.006 |
+| fast_cold | 29 | 15 | 0.17 | 1.65 | 0.11 | 0.13 | -0.123 | +0.004 |
+| fast_cold | 30 | 15 | 0.16 | 1.65 | 0.11 | 0.13 | -0.129 | +0.003 |
+| fast_cold | 31 | 15 | 0.15 | 1.65 | 0.11 | 0.13 | -0.131 | +0.002 |
+| fast_cold | 32 | 15 | 0.14 | 1.65 | 0.11 | 0.13 | -0.131 | +0.000 |
+| fast_cold | 33 | 15 | 0.13 | 1.65 | 0.11 | 0.13 | -0.131 | -0.001 |
+| fast_cold | 34 | 15 | 0.12 | 1.65 | 0.11 | 0.13 | -0.130 | -0.002 |
+| fast_cold | 35 | 15 | 0.11 | 1.65 | 0.11 | 0.13 | -0.129 | -0.002 |
+| fast_cold | 36 | 15 | 0.11 | 1.65 | 0.11 | 0.13 | -0.128 | -0.003 |
+| fast_cold | 37 | 15 | 0.10 | 1.65 | 0.11 | 0.13 | -0.127 | -0.004 |
+| fast_cold | 38 | 15 | 0.09 | 1.65 | 0.11 | 0.13 | -0.126 | -0.004 |
+| fast_hot | 28 | 17 | 0.18 | 1.65 | 0.29 | 0.30 | +0.271 | -0.029 |
+| fast_hot | 29 | 17 | 0.20 | 1.66 | 0.28 | 0.29 | +0.250 | -0.031 |
+| fast_hot | 30 | 17 | 0.21 | 1.66 | 0.27 | 0.28 | +0.227 | -0.033 |
+| fast_hot | 31 | 17 | 0.22 | 1.66 | 0.26 | 0.27 | +0.204 | -0.034 |
+| fast_hot | 32 | 17 | 0.23 | 1.66 | 0.25 | 0.26 | +0.182 | -0.034 |
+| fast_hot | 33 | 17 | 0.23 | 1.66 | 0.24 | 0.25 | +0.161 | -0.034 |
+| fast_hot | 34 | 17 | 0.24 | 1.66 | 0.23 | 0.24 | +0.142 | -0.034 |
+| fast_hot | 35 | 17 | 0.23 | 1.66 | 0.22 | 0.23 | +0.125 | -0.033 |
+| fast_hot | 36 | 17 | 0.23 | 1.66 | 0.21 | 0.22 | +0.111 | -0.032 |
+| fast_hot | 37 | 17 | 0.22 | 1.66 | 0.20 | 0.21 | +0.099 | -0.031 |
+| fast_hot | 38 | 17 | 0.21 | 1.66 | 0.19 | 0.20 | +0.089 | -0.030 |
+| slow_cold | 28 | 17 | 0.28 | 1.67 | 0.24 | 0.25 | +0.148 | -0.034 |
+| slow_cold | 29 | 17 | 0.30 | 1.67 | 0.23 | 0.24 | +0.117 | -0.036 |
+| slow_cold | 30 | 17 | 0.32 | 1.67 | 0.22 | 0.24 | +0.089 | -0.037 |
+| slow_cold | 31 | 17 | 0.32 | 1.68 | 0.22 | 0.23 | +0.065 | -0.037 |
+| slow_cold | 32 | 17 | 0.33 | 1.68 | 0.22 | 0.23 | +0.045 | -0.037 |
+| slow_cold | 33 | 17 | 0.33 | 1.68 | 0.21 | 0.22 | +0.028 | -0.036 |
+| slow_cold | 34 | 17 | 0.32 | 1.68 | 0.20 | 0.22 | +0.014 | -0.035 |
+| slow_cold | 35 | 17 | 0.32 | 1.67 | 0.20 | 0.21 | +0.003 | -0.034 |
+| slow_cold | 36 | 17 | 0.31 | 1.67 | 0.19 | 0.20 | -0.004 | -0.032 |
+| slow_cold | 37 | 17 | 0.29 | 1.67 | 0.18 | 0.19 | -0.009 | -0.031 |
+| slow_cold | 38 | 17 | 0.28 | 1.67 | 0.16 | 0.18 | -0.012 | -0.028 |
+| slow_hot | 28 | 17 | 0.42 | 1.70 | 0.33 | 0.34 | +0.110 | -0.056 |
+| slow_hot | 29 | 17 | 0.35 | 1.68 | 0.26 | 0.27 | +0.118 | -0.042 |
+| slow_hot | 30 | 17 | 0.28 | 1.67 | 0.19 | 0.21 | +0.125 | -0.027 |
+| slow_hot | 31 | 17 | 0.21 | 1.66 | 0.13 | 0.15 | +0.132 | -0.012 |
+| slow_hot | 32 | 17 | 0.17 | 1.65 | 0.12 | 0.15 | +0.139 | +0.004 |
+| slow_hot | 33 | 17 | 0.16 | 1.65 | 0.18 | 0.19 | +0.148 | +0.021 |
+| slow_hot | 34 | 17 | 0.21 | 1.66 | 0.26 | 0.27 | +0.158 | +0.038 |
+| slow_hot | 35 | 17 | 0.29 | 1.67 | 0.35 | 0.36 | +0.170 | +0.055 |
+| slow_hot | 36 | 17 | 0.39 | 1.69 | 0.45 | 0.45 | +0.183 | +0.073 |
+| slow_hot | 37 | 17 | 0.48 | 1.71 | 0.55 | 0.55 | +0.197 | +0.091 |
+| slow_hot | 38 | 17 | 0.59 | 1.75 | 0.65 | 0.66 | +0.212 | +0.109 |
+| typical | 28 | 17 | 0.27 | 1.67 | 0.25 | 0.26 | +0.167 | -0.036 |
+| typical | 29 | 17 | 0.29 | 1.67 | 0.25 | 0.26 | +0.141 | -0.037 |
+| typical | 30 | 17 | 0.30 | 1.67 | 0.24 | 0.25 | +0.117 | -0.038 |
+| typical | 31 | 17 | 0.31 | 1.67 | 0.23 | 0.24 | +0.096 | -0.038 |
+| typical | 32 | 17 | 0.31 | 1.67 | 0.22 | 0.24 | +0.077 | -0.037 |
+| typical | 33 | 17 | 0.30 | 1.67 | 0.22 | 0.23 | +0.061 | -0.036 |
+| typical | 34 | 17 | 0.30 | 1.67 | 0.21 | 0.22 | +0.048 | -0.035 |
+| typical | 35 | 17 | 0.29 | 1.67 | 0.20 | 0.21 | +0.037 | -0.033 |
+| typical | 36 | 17 | 0.28 | 1.67 | 0.18 | 0.20 | +0.029 | -0.032 |
+| typical | 37 | 17 | 0.26 | 1.67 | 0.17 | 0.19 | +0.023 | -0.029 |
+| typical | 38 | 17 | 0.25 | 1.66 | 0.16 | 0.17 | +0.019 | -0.027 |
+
+Worst over the band, model, from the fits of the final CI run (commit 0870001):
+
+| Corner | Before trim (%) | Before trim, with spread (%) | After trim (%) | Code | After trim, with quantization (%) |
+| --- | --- | --- | --- | --- | --- |
+| typical | 0.31 | 1.67 | 0.25 | 17 | 0.26 |
+| slow_cold | 0.33 | 1.68 | 0.24 | 17 | 0.25 |
+| slow_hot | 0.59 | 1.75 | 0.65 | 17 | 0.66 |
+| fast_hot | 0.24 | 1.66 | 0.29 | 17 | 0.30 |
+| fast_cold | 0.18 | 1.65 | 0.11 | 15 | 0.13 |
+
+The spread before trim dominates at every corner. After trim the EVM is largest at slow_hot, where the model's amplitude and phase errors both rise toward 38 GHz. At slow_hot and fast_hot the model's nominal die sits closer to quadrature at code 16 than at the code where its detector reads zero, so its EVM after trim is slightly higher than before.
 
 ## Rows not met
 
-These rows of the specification are missed in the CI run. They stay on the project's list of open items, and no release is cut while they stand.
+The final CI run (commit 0870001) ended in SIGNOFF FAIL on the macro's configuration. Its spec check ended OPEN, because each row that it missed stands on the project's list of open items, but one planted-fault check failed (see below), and the run stopped before the PPF core's configuration. No release is cut while these items stand.
 
-| Row | Limit | Best figure | Where |
-|---|---|---|---|
-| amp_imbalance | at most 0.25 dB | 0.259 dB (extracted, CI), 0.183 dB on the schematic PPF core (earlier) | slow_hot, 38 GHz |
-| irr_mismatch | at least 32 dB | 28.9 dB (extracted, CI) | typical, sample 12 |
-| detector_zero | at most 0.7 deg | 1.40 deg worst, sigma 0.66 deg, 7 of 20 over (extracted, CI) | typical, sample 20 |
-| trim_range_mismatch | at least 1 code | 0 codes for samples 7, 8 and 20 (extracted, CI) | typical |
-| model_agreement | at most 0.3 deg | not run, the model is not built | |
+These rows of the specification are missed in the final CI run:
 
-The stretch rows are printed only. IRR over the band reached 36.5 dB against 40 dB, and the noise floor estimate -147.6 dBc/Hz against -152 dBc/Hz (extracted, CI).
+| Row | Limit | Figure | View | Where |
+|---|---|---|---|---|
+| detector_zero | at most 0.7 deg | 1.41 deg worst, mean +0.11 deg, sigma 0.72 deg, 5 of 20 samples over the limit | extracted | typical, sample 5 |
+| trim_range_mismatch | at least 1 code | 0 codes for sample 14, 3 to 15 codes for the rest | extracted | typical, sample 14 |
+| model_agreement | at most 0.3 deg | 0.441 deg at slow_cold and 0.446 deg at fast_cold, 0.052 to 0.175 deg elsewhere | model against extracted | slow_cold and fast_cold, code 0 |
+
+The stretch rows are printed only. IRR over the band reached 37.2 dB at slow_hot against 40 dB, and the noise floor estimate -147.0 dBc/Hz at fast_cold against -152 dBc/Hz (extracted).
+
+The planted faults are checked in the same run. Two of the three were caught as the configuration expects, and the third failed as a check although its figure is far over the limit:
+
+| Fault | Check | Result in the final CI run (commit 0870001) |
+|---|---|---|
+| ppf_msb_count (MSB of every bank built to the bit-3 count, schematic and layout) | row trim_step on the faulted build | caught, 1.95 to 2.50 deg against 0.35 deg (extracted) |
+| pd_unswapped (detector multiplier B wired like multiplier A) | the nominal die's in-context zero, `make check-detector` | caught, +16.16 deg against 0.7 deg (extracted) |
+| ppf_msb_count_model (the MSB fault again, judged by the model) | the typical die's model agreement, `make check-model` | check failed. The faulted model reads 1.30 deg against 0.3 deg (model against extracted), but `signoff sim` inside `make check-model` exits on the missed row before the nominal check prints the message that the configuration expects. |
+
+The two nominal checks stand in for their rows because detector_zero and model_agreement already miss on the clean design. Each fault moves to its row once that row passes.
+
+The trim step at the crossed corner with ff MOS, bcs HBT, wcs res and cap, 85 C and 2.63 V also stays on the list (see Trim bank). Because the macro contains no on-chip logic, no logic row, flow or fault is open.
 
 ## Area
 
-Only the PPF core with its four trim banks is drawn. It is 96 by 179.1 um (17,194 um2) as drawn by the layout script of the tree at commit 2593800, and it passes DRC (KLayout) and LVS (netgen) in `signoff run signoff/ppf.toml --only drawn` on that tree. Each of its four outputs carries 34.3 fF of extracted wiring, equal on all four, and the largest coupling between two phases is 0.015 fF. The other blocks and the coils have no layout, so the area of the whole macro is not known yet. The core's floorplan is mirror-symmetric with a dummy crossing, which is reported and not credited, because extraction gives capacitance only.
+Only the PPF core with its four trim banks is drawn. It is 96 by 179.1 um (17,194 um2) as drawn in the final CI run (commit 0870001). In that run's extraction (capacitance only) each of its four outputs carries 34.3 fF of wiring, equal on all four, the largest coupling between two phases is 0.015 fF, and the first-stage nodes carry 13.1 fF (first_0, first_180) and 12.0 fF (first_90, first_270). The PPF core's own configuration, which runs DRC (KLayout), LVS (netgen) and the trim step of the core alone, was not reached in the final CI run, because the run stopped after the macro's configuration failed. This datasheet therefore gives no DRC or LVS result. The other blocks and the coils have no layout, so the area of the whole macro is not known yet. The core's floorplan is mirror-symmetric with a dummy crossing, which is reported and not credited, because extraction gives capacitance only.
 
 ## Plots
 
-The plots are written into doc/ by `make plots RUN=folder`, where the folder holds a finished run's spec/values.csv (the default is build/signoff/caequad, where `signoff run signoff/caequad.toml` leaves it). `make run` leaves a typical-only run in build/signoff/caequad.sim.chain. `LABEL="..."` names the run in each plot. The script reads the chain's per-frequency figures from the run's command logs and checks them against the IRR and amplitude rows of values.csv before it plots, and it fails with a message on a missing or garbled input.
+`make plots RUN=folder LABEL="..."` draws the plots into doc/ from a finished run of the macro's configuration, and names the run in each plot. The script reads the chain's per-frequency figures from the run's command logs and checks them against the IRR and amplitude rows of values.csv before it plots, and it evaluates the model from the run's fits. The plots below are drawn from the final CI run (commit 0870001).
 
-| Plot | Content | View | Status |
-|---|---|---|---|
-| caequad_irr.png | IRR against frequency after trim at every corner, with the model's curve before trim at code 16 | extracted, model | not made yet, because no folder of a chain run is kept |
-| caequad_phase_code.png | phase error at 33 GHz against code at every corner | model | not made yet, the model is not built |
-| caequad_detector.png | pd_p - pd_n against phase error at 33 GHz over codes 0 to 31 | model | not made yet, the model is not built |
+Image rejection against frequency at every corner, after trim (extracted, solid) and before trim at code 16 (model, dashed):
+
+![IRR against frequency](caequad_irr.png)
+
+Phase error at 33 GHz against trim code at every corner (model):
+
+![Phase error against code](caequad_phase_code.png)
+
+Detector voltage against phase error at 33 GHz over codes 0 to 31 at every corner (model):
+
+![Detector transfer](caequad_detector.png)
