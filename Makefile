@@ -64,7 +64,8 @@ check-detector: deps netlists
 # model against the transistors at typical, against the model_agreement row
 check-model: deps netlists layout model
 	rm -rf build/check-model
-	signoff sim signoff/caequad.toml model --corner typical --out build/check-model
+	@# signoff sim exits non-zero on a missed row, so the figure is read and judged below; no figure fails there
+	-signoff sim signoff/caequad.toml model --corner typical --out build/check-model
 	$(PYTHON) -m caequad.nominal build/check-model/spec/model/typical/command.log signoff/caequad.limits.toml model_agreement
 
 # datasheet plots from a finished run of signoff/caequad.toml
