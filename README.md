@@ -160,6 +160,8 @@ Each fault is a patch that signoff applies to a copy of the project. Its first l
 
 Crossed corners outside the locked five were run once with the short benches (tia, trim, noise, and pdzero on the nominal die) at: ss and wcs at -40 C and 2.63 V; ff and bcs at 85 C and 2.38 V; ss MOS with wcs HBT and bcs res and cap at -40 and 85 C and 2.38 V; ff MOS with bcs HBT and wcs res and cap at -40 and 85 C and 2.63 V. The TIA kept at least 63 degrees of phase margin, the noise estimate stayed at or below -147.0 dBc/Hz, and the nominal die's in-context detector zero stayed within 0.19 degree (pdzero works at the trim conditions, so only the process crossing moves it). The trim step missed once, 0.374 degree against 0.35 with ff MOS, bcs HBT, wcs res and cap at 85 C, where fast switches meet the highest filter RC (0.25 to 0.34 degree at the other five crossings). That case stays listed in signoff/pending. The chain bench was not run at the crossings, because one run costs 15 to 25 CPU-minutes.
 
+After the LO buffer's output tails were matched, the trim deck was run again at five of the crossings (extracted core). It reads 0.375 degree with ff MOS, bcs HBT, wcs res and cap at 85 C (still missed), 0.336 degree at the same crossing at -40 C, and 0.25 to 0.29 degree at the other three. The trim run at ss and wcs, -40 C and 2.63 V did not finish, because it ran at the lowest priority beside a CI run and reached signoff's 30-minute limit, and the noise estimate there reads -148.2 dBc/Hz. The tia, noise and pdzero benches were not rerun at the other crossings after that change.
+
 ## CPU time
 
 Every command bench prints `cpu_s`. The whole-macro benches solve with KLU, which runs the extracted core 2.5 times faster than ngspice's default solver, at a relative tolerance of 1e-4 (3e-4 was a third cheaper but moved the band-edge amplitude error by 0.03 dB). From the final CI run on this 8-core machine:
