@@ -50,7 +50,7 @@ Each failure met while building caequad, with its cause and the fix. Figures com
 - **MIM shunt on the quad bases.** It gave no better spread and raised the conductance on each LO pin from 3.1 to 5.6 mS. Dropped.
 - **Early reading window.** Reading at 2.0 to 2.5 ns matched the nominal zero within 0.001 degree and saved 32 percent of the CPU time, but mismatch samples carry an offset that settles with the detector's coupling in about 1 ns and moved one sample by 0.2 degree. Readings stay at 3.0 to 3.5 ns. A 2 ps step saved no CPU time.
 - **TIA deck kept the other side's margin.** A failed meas inside the side loop left pm_deg at the first side's value. Every measure is cleared and checked now, and a missing crossing prints an error and no figure.
-- **Detector zero still over the limit in context.** Three recorded attempts on the row: the first cut (worst 1.73 degree, sigma 0.90, detector driven from ideal sources), the polarity-select prototype (sigma 0.63), and the in-context run with tail resistors, wide delay strips and transconductor shunts (worst 1.71 degree, mean +0.21, sigma 0.82, 20 seeds; 1.40 degree, mean +0.32, sigma 0.66 in the final CI run with the drawn core and the final LO buffers). The detector alone, replayed from recorded LO waveforms, spreads 0.55 degree (HBT 0.34, MOS 0.1, passives about 0.45 before the wide strips). The rest is probably the quads' Vbe offset turning into a duty-cycle DC current at only about 131 mV of quad drive. Open: null the port skew (about 420 ohm by trend), more quad drive, or polarity select on the quad side.
+- **Detector zero still over the limit in context.** Three recorded attempts on the row: the first cut (worst 1.73 degree, sigma 0.90, detector driven from ideal sources), the polarity-select prototype (sigma 0.63), and the in-context run with tail resistors, wide delay strips and transconductor shunts (worst 1.71 degree, mean +0.21, sigma 0.82, 20 seeds; 1.40 degree, mean +0.32, sigma 0.66 in a CI run with the drawn core; 1.41 degree, mean +0.11, sigma 0.70, 5 of 20 over, in the final CI run with the matched LO buffer tails). The detector alone, replayed from recorded LO waveforms, spreads 0.55 degree (HBT 0.34, MOS 0.1, passives about 0.45 before the wide strips). The rest is probably the quads' Vbe offset turning into a duty-cycle DC current at only about 131 mV of quad drive. Open: null the port skew (about 420 ohm by trend), more quad drive, or polarity select on the quad side.
 
 - **Readings not settled on mismatch samples.** Between 2.25 and 3.25 ns the interpolated zero still moved 0.06 to 0.21 degree on mismatch samples 1 to 5 (0.006 degree on the nominal die). Most of it is the 200 MHz TIA output pole carrying an offset transient of about 9 mV from the first nanosecond after the LO starts. An NPN emitter follower between each load and its pin (16 instances a side at 320 uA) brought a 1.5 to 2.0 ns window within 0.009 degree of the 3.0 to 3.5 ns one on the nominal die and samples 1 to 5, and the TIA margin to 82 degrees. It is not in the schematic, because its level shift on rppd follows process and left the common-gate PMOS 27 mV over Vdsat at slow_cold and the follower at 1.445 V Vce at fast_cold. A shorter window also saves less than its length, because the operating point, parse and LO start-up cost about 45 CPU-seconds a reading. Open: a level shift that follows vcc.
 - **A PMOS source follower rang with the ADC pin.** Against the 1.5 kohm load and 0.5 pF pin it overshot 6 to 13 percent, and a narrow one drifted 5 percent between windows at 2 mS. Dropped for the NPN follower above.
@@ -77,10 +77,10 @@ Each failure met while building caequad, with its cause and the fix. Figures com
 - **Third harmonic turned into I/Q phase error.** The input buffer's third harmonic passes the PPF as a negative sequence, so the LO buffer bases carried 15 percent (I) and 9 percent (Q) of 3f, and the limiting buffers turned the difference into about 2.4 degrees of systematic phase error at typical, 33 GHz (-4.6 degrees at 28 GHz). A 50 ohm rppd in each emitter of the input pair, with the tail raised to 6 mA, keeps the pair near linear at 0 dBm. The bases now carry at most 2.7 percent of 3f at every corner, and the systematic error at code 16 is -0.2 to -0.3 degree over the band at typical.
 - **Swing and compression short at slow_hot.** The LO buffer compresses only about 1.6 times at slow_hot, 38 GHz, and the swing there is about 220 mV. Its HBTs run at 0.25 to 0.375 mA per minimum instance, where fT is only 110 to 170 GHz at slow_hot, and the interstage node is capacitance-limited. Another 0.5 mA per pre-stage gained 13 percent of swing. Open: more current or a third stage does not fit the 50 mW budget at typical (48.1 mW now).
 - **Pre-trim spread dominated by HBT area mismatch.** Twelve seeds give about 2.1 degrees sigma at the outputs. Runs with one mismatch family at a time give about 0.25 degree for MOS and for the passives each. Most of the HBT part is the mixer quad's own area mismatch on the LO output nodes (about 1.3 degrees with it removed, 0.3 degree with both the quad's and the LO buffers' removed). The phase moves as omega R dC with the output node resistance, so a lower de-Q resistor trades the spread for swing, which slow_hot already lacks. Open: the trim range (about -4 to +3.4 degrees) is below the 3.5 sigma that the plan asked for.
-- **Trim range short of the mismatch spread.** Three recorded attempts on trim_range_mismatch: the first bank of series MIM pairs (about -1.5 to +1.2 degrees, and the first chain run could not trim), a 2 um switched MIM with a 16 um switch (-1.76 to +1.23 degrees, with 4 dB more loss), and the MIM-plus-rppd unit behind the PPF output coil (about -4.3 to +3.7 degrees, which left samples 7, 8 and 20 at 0 codes in the final CI run, with 2.1 degrees rms and up to 4.6 degrees of pre-trim error). A 5-bit binary bank whose largest step stays under 0.35 degree at every corner spans at most 31 x 0.35 = 10.9 degrees, or +-5.4 degrees with perfectly equal steps, while 3.5 sigma of 2.1 degrees needs +-7.4. The bank cannot close the row, so the pre-trim spread must come down to about 1.5 degrees, and most of it is the mixer quads' own HBT area mismatch on the LO output nodes. Open.
+- **Trim range short of the mismatch spread.** Three recorded attempts on trim_range_mismatch: the first bank of series MIM pairs (about -1.5 to +1.2 degrees, and the first chain run could not trim), a 2 um switched MIM with a 16 um switch (-1.76 to +1.23 degrees, with 4 dB more loss), and the MIM-plus-rppd unit behind the PPF output coil (about -4.3 to +3.7 degrees, which left samples 7, 8 and 20 at 0 codes in a CI run with 2.1 degrees rms and up to 4.6 degrees of pre-trim error, and sample 14 at 0 codes in the final CI run with 2.05 degrees rms and up to 3.65 degrees). A 5-bit binary bank whose largest step stays under 0.35 degree at every corner spans at most 31 x 0.35 = 10.9 degrees, or +-5.4 degrees with perfectly equal steps, while 3.5 sigma of 2.1 degrees needs +-7.4. The bank cannot close the row, so the pre-trim spread must come down to about 1.5 degrees, and most of it is the mixer quads' own HBT area mismatch on the LO output nodes. Open.
 - **Test sources that start at their peak.** Sources starting at their peak charge coupling capacitors away from the operating point and leave a drift of several nanoseconds. Bench sources start at their mean.
 - **A repeated operating point failed after a transient.** The transient's save list persists in one ngspice process, so the final operating point lacked its nodes. The benches save those nodes too.
 - **Breakpoints persist across resume.** A `stop when time > t` stays armed, so a resumed transient stopped at once. Continuing one transient across trim readings was dropped, because a reading still needs about 3 ns for the TIA to settle after a code change.
-- **Amplitude mismatch that no limiting removes.** In the 20-seed run two samples (4 and 5) trim well in phase but keep 0.49 dB of I/Q amplitude error at the outputs (IRR 30.6 and 30.8 dB against 32), with the output stage expanding rather than compressing the error (0.9 times). A limiting pair's output swing is its tail current times its load, so a mismatch between the I and Q output tails passes straight to the outputs. The tail mirrors were halved in length and width to cut their capacitance at 2f, which doubles their current mismatch. Open: match the output tails (source degeneration of the mirrors, or larger mirrors behind a 2f choke) without losing the tail impedance at 2f.
+- **Amplitude mismatch that no limiting removes.** In the 20-seed run two samples (4 and 5) trim well in phase but keep 0.49 dB of I/Q amplitude error at the outputs (IRR 30.6 and 30.8 dB against 32), with the output stage expanding rather than compressing the error (0.9 times). A limiting pair's output swing is its tail current times its load, so a mismatch between the I and Q output tails passes straight to the outputs. The tail mirrors were halved in length and width to cut their capacitance at 2f, which doubles their current mismatch. Fixed by matching the output tails (see the reference diode entry under LO gain path). In the final CI run the worst sample reads 32.1 dB, set by its detector zero.
 - **Extracted core doubled the CPU time.** With the drawn core's capacitance the whole-macro transient ran 2.5 times slower with ngspice's default Sparse solver (305 s against 119 s for one reading). The whole-macro benches use KLU now, which gives the same reading to six digits. The noise deck keeps Sparse, because KLU breaks .noise.
 - **Bisection took 7 readings.** Every die paid 7 readings of 3.5 ns. The tester now takes secant steps, each held close enough to the middle that a bisection could still finish, so a die near the middle of the range trims in 4 or 5 readings and none takes more than 8.
