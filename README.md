@@ -144,7 +144,7 @@ The core is 96 by 179.1 um (17,194 um2). Each of the four outputs carries 34.3 f
 
 ## Open items
 
-`signoff/pending` lists every row not met and every part not built yet, with the best figure so far, and CI prints it. The missed rows are detector_zero, trim_range_mismatch and model_agreement (see Results and doc/failures.md). detector_zero and trim_range_mismatch each have three recorded attempts in doc/failures.md. The model met model_agreement at all five corners with the earlier LO buffers and misses at the cold corners since their output tails were matched. Its MSB fault entry is therefore aimed at the typical die (`make check-model`), which agrees within 0.175 degree on the clean design and 1.52 degrees with the fault. The macro has no on-chip logic, so it has no OpenROAD flow, no logic bench and no logic fault.
+`signoff/pending` lists every row not met and every part not built yet, with the best figure so far, and CI prints it. The missed rows are detector_zero, trim_range_mismatch and model_agreement (see Results and doc/failures.md). detector_zero and trim_range_mismatch each have three recorded attempts in doc/failures.md. The model met model_agreement at all five corners with the earlier LO buffers and misses at the cold corners since their output tails were matched. Its MSB fault entry is therefore aimed at the typical die (`make check-model`), which agrees within 0.175 degree on the clean design and reads 1.30 degrees with the fault. The macro has no on-chip logic, so it has no OpenROAD flow, no logic bench and no logic fault.
 
 ## Planted faults
 
