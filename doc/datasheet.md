@@ -52,7 +52,7 @@ Keep the load on pd_p and pd_n close to the 0.5 pF per pin of the testbenches. T
 
 The phase error is the angle by which i_p - i_n leads q_p - q_n, less 90 degrees. The amplitude error is 20 log10 of the I amplitude over the Q amplitude. IRR is the usual image rejection ratio computed from the two. The chain testbench treats a reversed phase order (Q leading I) as an error, not as a large phase error.
 
-Every figure in this datasheet comes from the final CI run (commit 0870001). That run is `.ci/run` in a fresh clone of the tree, which calls `signoff run` on the macro's configuration over the five corners below, with 20 fixed-seed mismatch samples at typical. The model figures come from the model bench of that run, and the model's figures at other codes and frequencies are evaluated from the fits it wrote. Each figure is marked with its view:
+Every figure in this datasheet comes from the CI run at commit 0870001. That run is `.ci/run` in a fresh clone of the tree, which calls `signoff run` on the macro's configuration over the five corners below, with 20 fixed-seed mismatch samples at typical. The final CI run at commit 94bdd5e changed only how the model fault's check reads its figure, and its benches simulate the same netlists with the same seeds. The model figures come from the model bench of that run, and the model's figures at other codes and frequencies are evaluated from the fits it wrote. Each figure is marked with its view:
 
 | View | Meaning |
 |---|---|
@@ -72,7 +72,7 @@ Every testbench of the macro that contains the PPF core uses the extracted core,
 
 ## Specification rows
 
-The rows below are judged by `signoff run` in the final CI run (commit 0870001). A row holds at every corner unless it names one, and the mismatch rows hold for every one of the 20 samples at typical.
+The rows below are judged by `signoff run` in the CI run at commit 0870001. A row holds at every corner unless it names one, and the mismatch rows hold for every one of the 20 samples at typical.
 
 | Row | Limit | Result | Where | Bench | View | Status |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -109,7 +109,7 @@ The procedure never takes more than 8 readings, and a die whose zero lies near t
 
 A reading is the mean of pd_p - pd_n over whole LO periods, starting 3 ns after the code is applied. In the testbenches that window is 3.0 to 3.5 ns. The settling error in the table below is the difference from the mean over 2.5 to 3.0 ns, in LSB, where an LSB is the difference between the readings at codes 0 and 31 over 31. Near the zero the detector gives 14.3 to 14.8 mV per degree, or 3.9 to 4.6 mV per code, over the 20 mismatch samples at typical (extracted, pdzero). A failed trim raises `OutOfRange` when the zero lies beyond the range and `TrimError` otherwise, and such a die is rejected.
 
-The detector zero is not exactly at quadrature, so the trimmed die keeps a small phase error. On the nominal die at typical, pdzero puts the zero at +0.12 deg (code 16.6), read in the clean run of the detector check (extracted, final CI run). The detector's own figures from the final CI run (commit 0870001) are these. The extracted zero comes from the chain testbench at the trim conditions, and the model's zero is where the model's detector voltage crosses zero over the codes, at 33 GHz and the corner's own supply and temperature.
+The detector zero is not exactly at quadrature, so the trimmed die keeps a small phase error. On the nominal die at typical, pdzero puts the zero at +0.12 deg (code 16.6), read in the clean run of the detector check (extracted, final CI run). The detector's own figures from the CI run at commit 0870001 are these. The extracted zero comes from the chain testbench at the trim conditions, and the model's zero is where the model's detector voltage crosses zero over the codes, at 33 GHz and the corner's own supply and temperature.
 
 | Figure | View | typical | slow_cold | slow_hot | fast_hot | fast_cold |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -125,7 +125,7 @@ The chain reads the zero at 27 C and 2.5 V, so the slow corners share one extrac
 
 ## Trim bank
 
-The code turns the Q phase at nearly constant amplitude. Phase error rises with the code, and code 16 is the balanced filter. The trim testbench takes its figures at the LO buffer bases by AC analysis at the bias point over codes 0 to 31. The model gives its figures at the outputs, after the LO buffers, so its steps include the buffers' pull on the phase. The code margin comes from the chain testbench. All figures are from the final CI run (commit 0870001).
+The code turns the Q phase at nearly constant amplitude. Phase error rises with the code, and code 16 is the balanced filter. The trim testbench takes its figures at the LO buffer bases by AC analysis at the bias point over codes 0 to 31. The model gives its figures at the outputs, after the LO buffers, so its steps include the buffers' pull on the phase. The code margin comes from the chain testbench. All figures are from the CI run at commit 0870001.
 
 | Figure | View | typical | slow_cold | slow_hot | fast_hot | fast_cold |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -153,7 +153,7 @@ The trim step also exceeds its limit at one crossed corner outside the five, wit
 
 The Verilog-A model (`make model` compiles it for ngspice) gives the phase error, the amplitude error and the detector voltage of the macro at one trim code and one LO frequency, as three node voltages at the operating point. It does not produce LO waveforms. Its PPF part solves the filter's nodal equations with the four banks and the output coils. The LO buffers appear as a compression of the amplitude error, an AM-PM term and a pull on the phase error, and the detector as a gain, a zero and a port skew.
 
-The model bench fits the model at each corner's supply and temperature. It takes the PPF from an AC analysis of the whole macro at nine codes from 28 to 38 GHz, the LO buffers from a testbench of the two buffers with their loads driven at the macro's base amplitude, and the detector from two in-context readings at codes 16 and 24. It then compares the model's phase error at 33 GHz with whole-macro transients (extracted) at codes 0, 8, 16, 24 and 31. Row model_agreement takes the largest difference. The figures below are the fits and comparisons of the final CI run (commit 0870001), with model and transistor figures given as model / extracted.
+The model bench fits the model at each corner's supply and temperature. It takes the PPF from an AC analysis of the whole macro at nine codes from 28 to 38 GHz, the LO buffers from a testbench of the two buffers with their loads driven at the macro's base amplitude, and the detector from two in-context readings at codes 16 and 24. It then compares the model's phase error at 33 GHz with whole-macro transients (extracted) at codes 0, 8, 16, 24 and 31. Row model_agreement takes the largest difference. The figures below are the fits and comparisons of the CI run at commit 0870001, with model and transistor figures given as model / extracted.
 
 | Figure | typical | slow_cold | slow_hot | fast_hot | fast_cold |
 | --- | --- | --- | --- | --- | --- |
@@ -174,7 +174,7 @@ The model meets model_agreement at three corners (0.052 to 0.175 deg) and misses
 
 ## Before trim
 
-The chain testbench measures the die before trim only at 33 GHz and code 16, in the extracted view, and at the trim conditions, so the slow corners share one figure, as do the fast ones. The model is evaluated at each corner's own supply and temperature, and it gives the other frequencies. The figures are from the final CI run (commit 0870001), the model's from the fits of that run.
+The chain testbench measures the die before trim only at 33 GHz and code 16, in the extracted view, and at the trim conditions, so the slow corners share one figure, as do the fast ones. The model is evaluated at each corner's own supply and temperature, and it gives the other frequencies. The figures are from the CI run at commit 0870001, the model's from the fits of that run.
 
 | Figure | View | typical | slow_cold | slow_hot | fast_hot | fast_cold |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -185,7 +185,7 @@ The chain testbench measures the die before trim only at 33 GHz and code 16, in 
 | IRR at 33 GHz, code 16 (dB) | extracted | 50.0 | 49.7 | 49.7 | 55.5 | 55.5 |
 | IRR at 33 GHz, code 16 (dB) | model | 50.4 | 49.7 | 55.7 | 52.6 | 57.7 |
 
-Before trim, over the band at code 16 (model, from the fits of the final CI run, commit 0870001). Each cell gives the IRR in dB, then the phase error in degrees and the amplitude error in dB at the outputs.
+Before trim, over the band at code 16 (model, from the fits of the CI run at commit 0870001). Each cell gives the IRR in dB, then the phase error in degrees and the amplitude error in dB at the outputs.
 
 | GHz | typical | slow_cold | slow_hot | fast_hot | fast_cold |
 | --- | --- | --- | --- | --- | --- |
@@ -199,7 +199,7 @@ Before trim, over the band at code 16 (model, from the fits of the final CI run,
 
 ## After trim
 
-The chain testbench trims the die through the tester procedure at 27 C and 2.5 V at the corner's process, then holds the code and evaluates 28, 30, 32, 33, 34, 36 and 38 GHz at the corner's supply and temperature. The slow corners share one trim, as do the fast ones, because trim runs at 27 C and 2.5 V at the corner's process. The power limit applies at typical only. Per corner, all extracted and from the final CI run (commit 0870001):
+The chain testbench trims the die through the tester procedure at 27 C and 2.5 V at the corner's process, then holds the code and evaluates 28, 30, 32, 33, 34, 36 and 38 GHz at the corner's supply and temperature. The slow corners share one trim, as do the fast ones, because trim runs at 27 C and 2.5 V at the corner's process. The power limit applies at typical only. Per corner, all extracted and from the CI run at commit 0870001:
 
 | Figure | typical | slow_cold | slow_hot | fast_hot | fast_cold |
 | --- | --- | --- | --- | --- | --- |
@@ -221,7 +221,7 @@ The chain testbench trims the die through the tester procedure at 27 C and 2.5 V
 
 The noise floor is an estimate from .noise at the bias point, because ngspice has no periodic noise analysis. Each contribution is referred to the carrier at its own node, so the limiting buffers' small-signal gain does not inflate the upstream part.
 
-The tables below give each frequency after trim, as extracted / model. The extracted figures are printed by the chain testbench, and the model's are evaluated at the code that the chain's trim chose at that corner, from the fits of the final CI run (commit 0870001).
+The tables below give each frequency after trim, as extracted / model. The extracted figures are printed by the chain testbench, and the model's are evaluated at the code that the chain's trim chose at that corner, from the fits of the CI run at commit 0870001.
 
 Phase error after trim (deg):
 
@@ -275,7 +275,7 @@ The amplitude error at the outputs is largest at slow_hot and 38 GHz, where the 
 
 ## Mismatch
 
-The mismatch run holds 20 fixed-seed samples at typical. Each sample is trimmed by the tester procedure in the whole macro and evaluated at 33 GHz (mc), and its detector zero is found in the macro at the trim conditions (pdzero). Every figure is extracted and from the final CI run (commit 0870001).
+The mismatch run holds 20 fixed-seed samples at typical. Each sample is trimmed by the tester procedure in the whole macro and evaluated at 33 GHz (mc), and its detector zero is found in the macro at the trim conditions (pdzero). Every figure is extracted and from the CI run at commit 0870001.
 
 | Figure | Result |
 |---|---|
@@ -287,7 +287,7 @@ The mismatch run holds 20 fixed-seed samples at typical. Each sample is trimmed 
 
 Sample 14 reads the same sign at codes 0 and 31, because its zero lies beyond code 31, so the tester procedure rejects it (OutOfRange) and the chain holds the nearer end to show the shortfall. A 5-bit bank whose largest step stays under 0.35 degree spans at most 31 x 0.35 = 10.9 degrees, so it covers 3.5 sigma of the pre-trim spread only when that spread falls to about 1.5 degrees rms, against the 2.05 degrees of this run. After trim the phase error of each sample follows its own detector zero within about half a step, so the detector zero sets most of the residual phase error. The worst IRR, 32.1 dB at sample 18, comes from +1.17 deg of phase error and -0.39 dB of amplitude error, and the amplitude error alone would hold it to 32.9 dB.
 
-Per sample (extracted, final CI run, commit 0870001). The trimmed phase error is read at the trim conditions, and the amplitude error and IRR at 33 GHz with the code held.
+Per sample (extracted, CI run at commit 0870001). The trimmed phase error is read at the trim conditions, and the amplitude error and IRR at 33 GHz with the code held.
 
 | Sample | Phase error before trim, code 16 (deg) | Trimmed code (readings) | Code margin | Phase error at the trimmed code (deg) | Amplitude error after trim (dB) | IRR after trim (dB) | Detector zero, pdzero (deg) | Zero at code |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -314,7 +314,7 @@ Per sample (extracted, final CI run, commit 0870001). The trimmed phase error is
 
 ## EVM estimate
 
-`make evm` turns the model fits of the final CI run (commit 0870001) and the spread of its mismatch run into the image-limited EVM of a 64-QAM link, EVM = 10^(-IRR/20). Before trim the die sits at code 16, and the spread column adds the pre-trim phase spread of the 20 mismatch samples at typical to every corner. After trim the die sits at the code where the model's detector reads nearest zero at 33 GHz, and the quantization column adds a uniform error of one step. Every figure in the table is model.
+`make evm` turns the model fits of the CI run at commit 0870001 and the spread of its mismatch run into the image-limited EVM of a 64-QAM link, EVM = 10^(-IRR/20). Before trim the die sits at code 16, and the spread column adds the pre-trim phase spread of the 20 mismatch samples at typical to every corner. After trim the die sits at the code where the model's detector reads nearest zero at 33 GHz, and the quantization column adds a uniform error of one step. Every figure in the table is model.
 
 The pre-trim phase spread that `make evm` takes from the mismatch run is 1.88 deg (1 sigma, extracted), with a mean of -0.92 deg over the 20 samples. The trimmed code comes from the model's own detector, so it can differ by one from the code that the chain's trim chose.
 
@@ -376,7 +376,7 @@ The pre-trim phase spread that `make evm` takes from the mismatch run is 1.88 de
 | typical | 37 | 17 | 0.26 | 1.67 | 0.17 | 0.19 | +0.023 | -0.029 |
 | typical | 38 | 17 | 0.25 | 1.66 | 0.16 | 0.17 | +0.019 | -0.027 |
 
-Worst over the band, model, from the fits of the final CI run (commit 0870001):
+Worst over the band, model, from the fits of the CI run at commit 0870001:
 
 | Corner | Before trim (%) | Before trim, with spread (%) | After trim (%) | Code | After trim, with quantization (%) |
 | --- | --- | --- | --- | --- | --- |
@@ -390,7 +390,7 @@ The spread before trim dominates at every corner. After trim the EVM is largest 
 
 ## Rows not met
 
-The final CI run (commit 0870001) ended in SIGNOFF FAIL on the macro's configuration. Its spec check ended OPEN, because each row that it missed stands on the project's list of open items, but one planted-fault check failed (see below), and the run stopped before the PPF core's configuration. No release is cut while these items stand.
+The CI run at commit 0870001 ended in SIGNOFF FAIL on the macro's configuration. Its spec check ended OPEN, because each row that it missed stands on the project's list of open items, but one planted-fault check failed (see below), and the run stopped before the PPF core's configuration. No release is cut while these items stand.
 
 These rows of the specification are missed in the final CI run:
 
@@ -404,7 +404,7 @@ The stretch rows are printed only. IRR over the band reached 37.2 dB at slow_hot
 
 The planted faults are checked in the same run. Two of the three were caught as the configuration expects, and the third failed as a check although its figure is far over the limit:
 
-| Fault | Check | Result in the final CI run (commit 0870001) |
+| Fault | Check | Result in the CI run at commit 0870001 |
 |---|---|---|
 | ppf_msb_count (MSB of every bank built to the bit-3 count, schematic and layout) | row trim_step on the faulted build | caught, 1.95 to 2.50 deg against 0.35 deg (extracted) |
 | pd_unswapped (detector multiplier B wired like multiplier A) | the nominal die's in-context zero, `make check-detector` | caught, +16.16 deg against 0.7 deg (extracted) |
@@ -416,11 +416,11 @@ The trim step at the crossed corner with ff MOS, bcs HBT, wcs res and cap, 85 C 
 
 ## Area
 
-Only the PPF core with its four trim banks is drawn. It is 96 by 179.1 um (17,194 um2) as drawn in the final CI run (commit 0870001). In that run's extraction (capacitance only) each of its four outputs carries 34.3 fF of wiring, equal on all four, the largest coupling between two phases is 0.015 fF, and the first-stage nodes carry 13.1 fF (first_0, first_180) and 12.0 fF (first_90, first_270). The PPF core's own configuration, which runs DRC (KLayout), LVS (netgen) and the trim step of the core alone, was not reached in the final CI run, because the run stopped after the macro's configuration failed. This datasheet therefore gives no DRC or LVS result. The other blocks and the coils have no layout, so the area of the whole macro is not known yet. The core's floorplan is mirror-symmetric with a dummy crossing, which is reported and not credited, because extraction gives capacitance only.
+Only the PPF core with its four trim banks is drawn. It is 96 by 179.1 um (17,194 um2) as drawn in the CI run at commit 0870001. In that run's extraction (capacitance only) each of its four outputs carries 34.3 fF of wiring, equal on all four, the largest coupling between two phases is 0.015 fF, and the first-stage nodes carry 13.1 fF (first_0, first_180) and 12.0 fF (first_90, first_270). The PPF core's own configuration, which runs DRC (KLayout), LVS (netgen) and the trim step of the core alone, was not reached in the final CI run, because the run stopped after the macro's configuration failed. This datasheet therefore gives no DRC or LVS result. The other blocks and the coils have no layout, so the area of the whole macro is not known yet. The core's floorplan is mirror-symmetric with a dummy crossing, which is reported and not credited, because extraction gives capacitance only.
 
 ## Plots
 
-`make plots RUN=folder LABEL="..."` draws the plots into doc/ from a finished run of the macro's configuration, and names the run in each plot. The script reads the chain's per-frequency figures from the run's command logs and checks them against the IRR and amplitude rows of values.csv before it plots, and it evaluates the model from the run's fits. The plots below are drawn from the final CI run (commit 0870001).
+`make plots RUN=folder LABEL="..."` draws the plots into doc/ from a finished run of the macro's configuration, and names the run in each plot. The script reads the chain's per-frequency figures from the run's command logs and checks them against the IRR and amplitude rows of values.csv before it plots, and it evaluates the model from the run's fits. The plots below are drawn from the CI run at commit 0870001.
 
 Image rejection against frequency at every corner, after trim (extracted, solid) and before trim at code 16 (model, dashed):
 
