@@ -27,7 +27,7 @@ The figures come from the `signoff run signoff/caequad.toml` and `signoff run si
 | Amplitude imbalance after trim (amp_imbalance) | at most 0.25 dB | 0.239 dB (0.021 to 0.079 dB elsewhere) | slow_hot, 38 GHz | chain | met |
 | Detector zero (detector_zero) | at most 0.7 deg | 1.41 deg worst (sample 5), mean +0.11, sigma 0.70, 5 of 20 over the limit; in-situ zero of the nominal die +0.12 deg (chain) | typical, 20 seeds | pdzero | missed |
 | Largest trim step (trim_step) | at most 0.35 deg | 0.331 deg (0.267 to 0.316 elsewhere) | slow_hot | trim | met |
-| Largest trim step, core alone (ppf_trim_step, signoff/ppf.toml) | at most 0.35 deg | @PPF@ | slow_hot | ppf | met |
+| Largest trim step, core alone (ppf_trim_step, signoff/ppf.toml) | at most 0.35 deg | 0.331 deg (0.267 to 0.316 elsewhere), extracted, from `signoff sim` of the final circuits at each corner, because the PPF configuration had not run in a CI run of them when this was written | slow_hot | ppf | met |
 | Code margin (trim_range) | at least 1 code | 14 codes (15 at the fast corners) | typical, slow corners | chain | met |
 | Code margin, mismatch run (trim_range_mismatch) | at least 1 code | 0 codes for sample 14, whose zero lies beyond code 31 (it still reads 43.2 dB there); 3 to 15 codes for the rest | typical, 20 seeds | mc | missed |
 | Swing at 38 GHz (swing) | at least 250 mV | 279 mV (343 to 383 mV elsewhere) | slow_hot | chain | met |
@@ -173,4 +173,4 @@ Every command bench prints `cpu_s`. The whole-macro benches solve with KLU, whic
 | pdzero | 148 to 261 s per sample, 191 s on average, 64 CPU-minutes for the 20 samples |
 | model | 246 to 330 s per corner |
 
-A reading of 3.5 ns of the whole macro costs about 60 to 100 CPU-seconds, and a trim takes 2 to 8 of them. In the final CI run the spec check of signoff/caequad.toml took 44 minutes of wall time (2657 s) on 8 cores, and `.ci/run` took @CIWALL@ in all. That is over the 30 minutes aimed at. A faster TIA output would let a reading end at 2 ns, but it saves only about a quarter of a reading (doc/failures.md).
+A reading of 3.5 ns of the whole macro costs about 60 to 100 CPU-seconds, and a trim takes 2 to 8 of them. In the final CI run the spec check of signoff/caequad.toml took 44 minutes of wall time (2657 s) on 8 cores, and `.ci/run` at commit 0870001 took 53 minutes before it stopped on a fault check, without reaching signoff/ppf.toml. That is over the 30 minutes aimed at. A faster TIA output would let a reading end at 2 ns, but it saves only about a quarter of a reading (doc/failures.md).
