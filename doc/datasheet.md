@@ -408,7 +408,7 @@ The planted faults are checked in the same run. Two of the three were caught as 
 |---|---|---|
 | ppf_msb_count (MSB of every bank built to the bit-3 count, schematic and layout) | row trim_step on the faulted build | caught, 1.95 to 2.50 deg against 0.35 deg (extracted) |
 | pd_unswapped (detector multiplier B wired like multiplier A) | the nominal die's in-context zero, `make check-detector` | caught, +16.16 deg against 0.7 deg (extracted) |
-| ppf_msb_count_model (the MSB fault again, judged by the model) | the typical die's model agreement, `make check-model` | check failed. The faulted model reads 1.30 deg against 0.3 deg (model against extracted), but `signoff sim` inside `make check-model` exits on the missed row before the nominal check prints the message that the configuration expects. |
+| ppf_msb_count_model (the MSB fault again, judged by the model) | the typical die's model agreement, `make check-model` | check failed. The faulted model reads 1.30 deg against 0.3 deg (model against extracted), but `signoff sim` inside `make check-model` exits on the missed row before the nominal check prints the message that the configuration expects. Since commit 94bdd5e the check reads the figure whatever signoff sim returns, and fails when no figure was printed. |
 
 The two nominal checks stand in for their rows because detector_zero and model_agreement already miss on the clean design. Each fault moves to its row once that row passes.
 
