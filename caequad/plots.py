@@ -159,24 +159,23 @@ def chain_band(values, spec, rows):
 
 def model_fits(spec):
     """Fits of the model bench, one per corner, from model_fit.json under its run folders."""
-    fits = {}
+    paths = {}
     for bench in sorted(path for path in spec.glob("model*") if path.is_dir()):
         for path in sorted(bench.rglob("model_fit.json")):
             corner = path.relative_to(bench).parts[0]
-            if "_sample_" in corner:
-                continue
-            try:
-                record = json.loads(path.read_text())
-            except json.JSONDecodeError as error:
-                raise PlotError(f"{path}: not JSON ({error})") from None
+            if "_sample_" not in corner:
+                paths[corner] = path
+    if not paths:
+        return {}
 
-            # the model bench stores each parameter with its unit, and predict takes the bare values
-            if isinstance(record, dict) and isinstance(record.get("parameters"), dict):
-                try:
-                    record = {name: entry["value"] for name, entry in record["parameters"].items()}
-                except (KeyError, TypeError):
-                    raise PlotError(f"{path}: a parameter has no value") from None
-            fits[corner] = record
+    # read each fit as the model bench wrote it
+    read_fit = load_model().read_fit
+    fits = {}
+    for corner, path in paths.items():
+        try:
+            fits[corner] = read_fit(path)[1]
+        except (RuntimeError, ValueError) as error:
+            raise PlotError(f"{path}: {error}") from None
     return fits
 
 
@@ -189,10 +188,11 @@ def load_model():
         if error.name != name:
             raise
         raise PlotError("this plot needs the Verilog-A model's Python side, caequad/model.py with "
-                        "predict(fit, codes, frequencies_hz), which this tree does not have yet") from None
-    if not callable(getattr(module, "predict", None)):
-        raise PlotError("caequad/model.py has no predict(fit, codes, frequencies_hz)")
-    return module.predict
+                        "predict(fit, codes, frequencies_hz) and read_fit(path)") from None
+    for function in ("predict", "read_fit"):
+        if not callable(getattr(module, function, None)):
+            raise PlotError(f"caequad/model.py has no {function}()")
+    return module
 
 
 def predicted(predict, fit, codes, frequencies_hz, corner):
@@ -211,11 +211,10 @@ def predicted(predict, fit, codes, frequencies_hz, corner):
         raise PlotError(f"model at {corner}: predict gave {len(parts)} arrays, not 3")
     points = []
     for name, part in zip(("phase error", "amplitude error", "detector voltage"), parts):
-        try:
-            part = part.reshape(grid) if part.size == grid[0] * grid[1] else np.broadcast_to(part, grid)
-        except ValueError:
+        if part.size != grid[0] * grid[1]:
             raise PlotError(f"model at {corner}: {name} has shape {part.shape} for a grid of {grid[0]} codes "
-                            f"by {grid[1]} frequencies") from None
+                            f"by {grid[1]} frequencies")
+        part = part.reshape(grid)
         if not np.all(np.isfinite(part)):
             raise PlotError(f"model at {corner}: {name} is not finite at every point")
         points.append(part[code_rows.reshape(codes.shape), frequency_columns.reshape(codes.shape)])
@@ -272,7 +271,7 @@ class Run:
     def model(self):
         if not self.fits:
             raise PlotError(f"no model_fit.json under {self.spec}/model*/; the model bench has not run in this run")
-        return load_model()
+        return load_model().predict
 
     def plot_irr(self, path):
         corners, views = chain_band(self.values, self.spec, self.rows)

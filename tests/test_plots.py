@@ -25,8 +25,10 @@ def run(tmp_path):
 
 def linear_model(fit, codes, frequencies_hz):
     # phase rises 0.25 deg a code from the fit's offset at code 16, detector 15 mV a degree
+    # Like the real model, it fills a grid with codes down and frequencies across.
+    codes, frequencies_hz = np.asarray(codes)[:, None], np.asarray(frequencies_hz)[None, :]
     phase = fit["offset_deg"] + 0.25 * (codes - 16) + 0.1 * (frequencies_hz / 1e9 - 33)
-    amplitude = np.full(codes.shape, fit["amplitude_db"])
+    amplitude = np.full(phase.shape, fit["amplitude_db"])
     return phase, amplitude, 0.015 * phase
 
 
@@ -34,6 +36,7 @@ def linear_model(fit, codes, frequencies_hz):
 def model(monkeypatch):
     module = types.ModuleType("caequad.model")
     module.predict = linear_model
+    module.read_fit = lambda path: ("stand-in", json.loads(Path(path).read_text()))
     monkeypatch.setitem(sys.modules, "caequad.model", module)
     return module
 
