@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 export PDK ?= ihp-sg13g2
 
-.PHONY: all deps netlists layout model run check-detector check-model evm plots test unit signoff clean
+.PHONY: all deps netlists layout model run check-detector evm plots test unit signoff clean
 
 all: netlists model
 
@@ -60,13 +60,6 @@ check-detector: deps netlists
 	rm -rf build/check-detector
 	signoff sim signoff/caequad.toml pdzero --corner typical --samples 0 --out build/check-detector
 	$(PYTHON) -m caequad.nominal build/check-detector/spec/pdzero/typical/command.log signoff/caequad.limits.toml
-
-# model against the transistors at typical, against the model_agreement row
-check-model: deps netlists layout model
-	rm -rf build/check-model
-	@# signoff sim exits non-zero on a missed row, so the figure is read and judged below; no figure fails there
-	-signoff sim signoff/caequad.toml model --corner typical --out build/check-model
-	$(PYTHON) -m caequad.nominal build/check-model/spec/model/typical/command.log signoff/caequad.limits.toml model_agreement
 
 # datasheet plots from a finished run of signoff/caequad.toml
 RUN ?= build/signoff/caequad

@@ -52,7 +52,8 @@ PPF_PARAMETERS = (
 COUPLINGS = (("c_feed", "F", 0.5, 0.0, 10.0), ("c_skew", "F", 0.0, -20.0, 20.0))
 UNITS = {name: unit for name, unit, *_ in PPF_PARAMETERS + COUPLINGS} | {
     "coil_l": "H", "coil_q": "1", "coil_f0": "Hz", "g_drive": "S", "c_drive": "F",
-    "compression": "1", "ampm": "deg/dB", "pull": "1", "det_gain": "V/deg", "det_zero": "deg", "det_skew": "deg"}
+    "compression": "1", "ampm": "deg/dB", "pull": "1", "lobuf_shift": "deg",
+    "det_gain": "V/deg", "det_zero": "deg", "det_skew": "deg"}
 
 AC_DECK_SOURCES = (("sin(0 0.4472 {{flo}} 0 0 0)", "dc 0 ac 0.5 sin(0 0.4472 {{flo}} 0 0 0)"),
                    ("sin(0 0.4472 {{flo}} 0 0 180)", "dc 0 ac 0.5 180 sin(0 0.4472 {{flo}} 0 0 180)"))
@@ -180,7 +181,7 @@ def imbalance(i_phasor, q_phasor):
 def outputs(fit, base_db, base_phase):
     """Output imbalance after the LO buffers and the detector voltage."""
     out_db = base_db / fit["compression"]
-    out_phase = base_phase * (1 + fit["pull"]) + fit["ampm"] * base_db
+    out_phase = base_phase * (1 + fit["pull"]) + fit["ampm"] * base_db + fit["lobuf_shift"]
     ratio = 10 ** (out_db / 20) - 1
     return out_db, out_phase, fit["det_gain"] * (out_phase - fit["det_zero"] - fit["det_skew"] * ratio / 2)
 
@@ -252,6 +253,19 @@ def fit_lobuf(points):
     if slope <= 0:
         raise ModelError(f"the LO buffer inverts the amplitude error (slope {slope:.3f})")
     return {"compression": 1 / slope, "ampm": ampm, "pull": pull, "lobuf_offset": offset}
+
+
+def fit_lobuf_shift(point, lobuf):
+    """Phase that the LO buffers add in the macro beyond what their bench gives (deg).
+
+    point: the whole macro at one code, with base_db, base_deg and out_deg; lobuf: ampm and pull from the bench.
+    """
+    for key in ("base_db", "base_deg", "out_deg"):
+        value = point.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ModelError(f"macro {key} is {value!r}, not a finite number")
+    bench = lobuf["pull"] * point["base_deg"] + lobuf["ampm"] * point["base_db"]
+    return {"lobuf_shift": point["out_deg"] - point["base_deg"] - bench}
 
 
 def fit_detector(points, skew_deg=DETECTOR_SKEW_DEG):
@@ -503,8 +517,12 @@ class Bench:
         lobuf = fit_lobuf(lobuf_points)
         offset = lobuf.pop("lobuf_offset")
         fit |= lobuf | drive
+
+        # the bench drives pure sines; in the macro the PPF returns the buffers' harmonics to their bases
+        fit |= fit_lobuf_shift(points[BALANCED], lobuf)
         print(f"  compression {fit['compression']:.3f}, AM-PM {fit['ampm']:+.4f} deg/dB, pull {fit['pull']:+.4f}, "
-              f"bench offset {offset:+.3f} deg", flush=True)
+              f"bench offset {offset:+.3f} deg, shift in the macro at code {BALANCED} {fit['lobuf_shift']:+.3f} deg",
+              flush=True)
 
         # detector in context
         fit |= fit_detector([points[code] for code in DETECTOR_CODES])

@@ -6,6 +6,8 @@ from dataclasses import dataclass, field
 
 CODES = 32
 MOST_READINGS = 8
+LEAN = 0.5
+WIDE = 20
 
 
 class TrimError(RuntimeError):
@@ -44,6 +46,10 @@ def trim(read, threshold):
     read(code) gives the detector voltage at that code. The ends are read first and must differ in sign by
     at least threshold, which catches a dead detector or a missing LO. The sign change is then closed in by
     secant steps, each held close enough to the middle that a bisection could still finish in the readings left.
+    A step rounds the estimated zero toward the wider part of the bracket, so that the likely outcome leaves
+    the narrow part, whose ends then predict the zero well. Where that wider part spans more than WIDE codes,
+    the step goes LEAN codes further into it: the chord misses a bent curve's zero by up to a code, and a miss
+    there would leave a bracket that the readings left could only bisect.
     """
     if not threshold > 0:
         raise TrimError("the threshold must be positive")
@@ -74,7 +80,11 @@ def trim(read, threshold):
     # close in on the sign change by secant steps, each kept where a bisection could still finish after it
     while high - low > 1:
         reach = 2 ** (MOST_READINGS - len(readings) - 1)
-        guess = round(low + (high - low) * readings[low] / (readings[low] - readings[high]))
+        estimate = low + (high - low) * readings[low] / (readings[low] - readings[high])
+        if estimate - low > high - estimate:
+            guess = math.floor(estimate - (LEAN if estimate - low > WIDE else 0.0))
+        else:
+            guess = math.ceil(estimate + (LEAN if high - estimate > WIDE else 0.0))
         probe(min(high - 1, low + reach, max(low + 1, high - reach, guess)))
 
     # keep the least magnitude, lower code on a tie

@@ -54,6 +54,10 @@ module caequad_model(phase, amplitude, detector);
     parameter real ampm = 0 from (-inf:inf);
     parameter real pull = 0 from (-inf:inf);
 
+    // phase that the LO buffers add in the macro beyond their bench, in deg: the harmonics that the PPF returns
+    // to their bases, which a bench of pure sines lacks
+    parameter real lobuf_shift = 0 from (-inf:inf);
+
     // detector and TIA: V/deg, zero and port skew in deg
     parameter real det_gain = 0.015 from (-inf:inf);
     parameter real det_zero = 0 from (-inf:inf);
@@ -158,9 +162,10 @@ module caequad_model(phase, amplitude, detector);
         base_phase = atan2(ratio_im, ratio_re) * 180 / `M_PI - 90;
         base_db = 10 * log(ratio_re * ratio_re + ratio_im * ratio_im);
 
-        // limiting buffers compress the amplitude error and turn it into phase, and their loads pull the phase
+        // limiting buffers compress the amplitude error and turn it into phase, their loads pull the phase,
+        // and the macro adds its own shift
         out_db = base_db / compression;
-        out_phase = base_phase * (1 + pull) + ampm * base_db;
+        out_phase = base_phase * (1 + pull) + ampm * base_db + lobuf_shift;
 
         // detector: the port skew moves the zero by skew d / 2 for a fractional imbalance d
         imbalance = pow(10, out_db / 20) - 1;

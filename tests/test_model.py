@@ -129,6 +129,21 @@ def test_lobuf_fit_known_buffer():
     assert found["ampm"] == pytest.approx(-0.2) and found["pull"] == pytest.approx(-0.01)
 
 
+def test_lobuf_shift_in_the_macro():
+    print("shift that the LO buffers add in the macro")
+    lobuf = {"ampm": 0.3, "pull": 0.02}
+    for shift in (0.35, -0.2):
+        point = {"base_db": -0.8, "base_deg": 0.4, "out_deg": 0.4 * 1.02 + 0.3 * -0.8 + shift}
+        assert model.fit_lobuf_shift(point, lobuf)["lobuf_shift"] == pytest.approx(shift, abs=1e-12)
+    # the buffers' own AM-PM and pull stay out of the shift
+    point = {"base_db": -0.8, "base_deg": 0.4, "out_deg": 0.4}
+    assert model.fit_lobuf_shift(point, lobuf)["lobuf_shift"] == pytest.approx(0.24 - 0.008)
+    for bad in ({"base_db": -0.8, "base_deg": 0.4}, {"base_db": -0.8, "base_deg": 0.4, "out_deg": float("nan")},
+                {"base_db": "-0.8", "base_deg": 0.4, "out_deg": 0.4}):
+        with pytest.raises(ModelError, match="macro"):
+            model.fit_lobuf_shift(bad, lobuf)
+
+
 def test_lobuf_fit_rejects_bad_points():
     print("LO buffer runs that cannot fit")
     points = lobuf_points(5.0, 0.3, 0.02)
@@ -189,7 +204,7 @@ def test_agreement_picks_the_largest_difference():
 def test_fit_file_round_trip(tmp_path):
     print("model_fit.json written and read")
     fit = perturbed() | {"g_drive": -1e-3, "c_drive": -2e-15, "compression": 3.0, "ampm": 0.25, "pull": 0.02,
-                         "det_gain": 0.014, "det_zero": 0.2, "det_skew": 7.0}
+                         "lobuf_shift": 0.3, "det_gain": 0.014, "det_zero": 0.2, "det_skew": 7.0}
     model.write_fit(tmp_path / "model_fit.json", "typical", (2.5, 27.0), fit)
     corner, found = model.read_fit(tmp_path / "model_fit.json")
     assert corner == "typical" and found == pytest.approx(fit)

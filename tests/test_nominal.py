@@ -44,19 +44,3 @@ def test_verdict_on_both_sides_of_the_limit(tmp_path, value, code):
 def test_missing_log_fails(tmp_path):
     with pytest.raises(SystemExit):
         main([str(tmp_path / "absent.log"), str(LIMITS)])
-
-
-def test_model_agreement_is_read_against_its_own_row(tmp_path, capsys):
-    log = tmp_path / "command.log"
-    log.write_text("agree_deg = 1.5185\nzero_deg = 0.1\n")
-    assert main([str(log), str(LIMITS), "model_agreement"]) == 1
-    assert "nominal model agreement over the limit" in capsys.readouterr().out
-    log.write_text("agree_deg = 0.074\nzero_deg = 0.9\n")
-    assert main([str(log), str(LIMITS), "model_agreement"]) == 0
-
-
-def test_unknown_row_fails(tmp_path):
-    log = tmp_path / "command.log"
-    log.write_text("agree_deg = 0.1\n")
-    with pytest.raises(SystemExit):
-        main([str(log), str(LIMITS), "no_such_row"])

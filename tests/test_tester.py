@@ -26,6 +26,19 @@ def test_linear_curve_near_the_centre_takes_four_readings(zero):
     assert len(result.readings) == 4
 
 
+@pytest.mark.parametrize("offset_mv, zero", [(-100, 22.0), (-74, 15.9), (-128, 28.8), (-67, 14.3)])
+def test_bent_detector_curve_takes_five_readings_at_most(offset_mv, zero):
+    # readings in mV bending like the detector's over the code, -0.016 code^2 + 4.9 code + offset; a step
+    # that lands on the wide side of the zero would leave a bracket that only bisection can close
+    def read(code):
+        return -0.016 * code ** 2 + 4.9 * code + offset_mv
+    roots = np.roots([-0.016, 4.9, offset_mv])
+    assert min(roots, key=abs) == pytest.approx(zero, abs=0.1)
+    result = trim(read, threshold=20)
+    assert result.code == min(range(32), key=lambda code: abs(read(code)))
+    assert len(result.readings) <= 5
+
+
 @pytest.mark.parametrize("power", [3, 5, 7])
 def test_steep_curve_stays_within_the_readings(power):
     # a curve that defeats the secant steps must still close in by bisection
