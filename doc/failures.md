@@ -68,9 +68,9 @@ Each failure met while building caequad, with its cause and the fix. Figures com
 - **Pre-stage mirror could not share a degenerated gate line.** The pre-stage mirror would have lost 0.12 V of drain headroom where fast_hot had 123 mV. The pre-stage tail is a 267 ohm rppd from vcm less a Vbe now, which tracks the bias cell's rppd, holds 2 mA at every corner and puts no mirror capacitance at 2f.
 - **Output tail impedance at 2f was the series resistor.** The mirror's drain capacitance added little. A mirror twice as wide, with its lower Vdsat, pays for 50 ohm instead of 37 ohm in the same headroom. The compression at slow_hot, 38 GHz went from 3.04 to 3.29 times and amp_imbalance from 0.259 to 0.239 dB.
 - **Degenerated cascode bias broke the ppf testbench's operating point.** With the cascode reference degenerated like the mirror, gmin and source stepping both failed at slow_hot in the ppf deck, though chain and trim converged. The cascode reference stays undegenerated at 8 um.
-- **A looser tolerance moved the band edge.** A relative tolerance of 3e-4 cut a reading's CPU time by a third and moved it only 0.02 degree at typical, 33 GHz, but at slow_hot, 38 GHz it moved the amplitude error from 0.239 to 0.268 dB and the phase by 0.08 degree (3e-5 gives 0.230 dB). The whole-macro benches stay at 1e-4.
+- **A looser tolerance moved the band edge.** A relative tolerance of 3e-4 cut a reading's CPU time by a third and moved it only 0.02 degree at typical, 33 GHz, but at slow_hot, 38 GHz it moved the amplitude error from 0.239 to 0.268 dB and the phase by 0.08 degree (3e-5 gives 0.230 dB). The whole-macro benches stay at 1e-4. On mc sample 5 at code 28 a reading gave -1.75 mV at 1e-4 with a 1 ps step, -2.98 mV at 3e-4, -1.09 mV at 3e-5 and -0.89 mV at 1e-4 with a 0.5 ps step, and the output phase 1.296, 1.229, 1.335 and 1.347 degrees. At the benches' settings a reading therefore carries about 1 mV (0.07 degree) of numerical error, and a phase about 0.05 degree. The tighter settings cost 1.2 (0.5 ps step) to 1.9 times (3e-5) the CPU time of a reading, which CI cannot afford, so the figures hold to that accuracy.
 
-- **Model off at the cold corners after the LO buffer change.** The model met model_agreement at all five corners with the earlier LO buffers (0.074 to 0.268 degree, the least margin at slow_cold). With the degenerated output tails the final CI run reads 0.446 degree at fast_cold and 0.441 degree at slow_cold, both at code 0 (slow_cold: model -5.47, transistors -5.03 degrees), with offsets of 0.39 and 0.33 degree at code 16, while fast_hot agrees within 0.052 degree. The buffer bench that sets the model's compression, AM-PM and pull drives pure sines at 33 GHz, while in the macro the bases also carry the input buffer's harmonics, which is the likely source of the offset that the bench does not see. Open.
+- **Model off at the cold corners after the LO buffer change.** The model met model_agreement at all five corners with the earlier LO buffers (0.074 to 0.268 degree, the least margin at slow_cold). With the degenerated output tails the final CI run reads 0.446 degree at fast_cold and 0.441 degree at slow_cold, both at code 0 (slow_cold: model -5.47, transistors -5.03 degrees), with offsets of 0.39 and 0.33 degree at code 16, while fast_hot agrees within 0.052 degree. The buffer bench that sets the model's compression, AM-PM and pull drives pure sines at 33 GHz, while in the macro the bases also carry the input buffer's harmonics, which is the likely source of the offset that the bench does not see. Second attempt, which met the row: the model bench reads the LO buffers' own phase shift in the macro at the balanced code (output phase less base phase, less the bench's AM-PM and pull terms) and the model adds it as lobuf_shift. It reads +0.39 degree at fast_cold, +0.30 at slow_cold and +0.19 at typical. With it the model agrees within 0.057 (typical), 0.145 (slow_cold), 0.138 (slow_hot), 0.129 (fast_hot) and 0.074 degree (fast_cold), from `signoff sim signoff/caequad.toml model` at each corner at commit 31601d6. With the MSB fault it reads 1.46 degrees at typical.
 
 ## Whole macro
 
@@ -84,3 +84,4 @@ Each failure met while building caequad, with its cause and the fix. Figures com
 - **Amplitude mismatch that no limiting removes.** In the 20-seed run two samples (4 and 5) trim well in phase but keep 0.49 dB of I/Q amplitude error at the outputs (IRR 30.6 and 30.8 dB against 32), with the output stage expanding rather than compressing the error (0.9 times). A limiting pair's output swing is its tail current times its load, so a mismatch between the I and Q output tails passes straight to the outputs. The tail mirrors were halved in length and width to cut their capacitance at 2f, which doubles their current mismatch. Fixed by matching the output tails (see the reference diode entry under LO gain path). In the final CI run the worst sample reads 32.1 dB, set by its detector zero.
 - **Extracted core doubled the CPU time.** With the drawn core's capacitance the whole-macro transient ran 2.5 times slower with ngspice's default Sparse solver (305 s against 119 s for one reading). The whole-macro benches use KLU now, which gives the same reading to six digits. The noise deck keeps Sparse, because KLU breaks .noise.
 - **Bisection took 7 readings.** Every die paid 7 readings of 3.5 ns. The tester now takes secant steps, each held close enough to the middle that a bisection could still finish, so a die near the middle of the range trims in 4 or 5 readings and none takes more than 8.
+- **Secant steps that landed on the wide side.** The detector's reading bends over the code (about -0.016 mV per code squared), so the chord between the ends puts the zero up to a code too high. A step that landed just past a zero near one end left a bracket toward the other end wider than the readings left could bisect, and the next step was clamped to the middle and wasted. fast_cold and fast_hot took 8 readings, and the mc samples 5.6 on average. A step now rounds the estimate toward the wider part of the bracket, and goes half a code further where that part spans more than 20 codes. This was replayed offline on curves fitted to the 24 trims of the CI run at commit 94bdd5e. The 19 samples that trimmed take 87 readings instead of 106 (4.6 on average), the five corners take 20 instead of 30, none takes more than 5, and every die ends on the same code.
