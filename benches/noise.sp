@@ -3,15 +3,15 @@ caequad additive noise floor estimate at 33 GHz
 .include ../spice/caequad.spice
 .include loads.spice
 
-* supplies, bias reference, code 16
+* supplies, bias reference, code 15
 vcc vcc 0 {vdd}
 vload vload 0 {vdd}
 ibias ibias 0 100u
-vcode4 code4 0 {vdd}
-vcode3 code3 0 0
-vcode2 code2 0 0
-vcode1 code1 0 0
-vcode0 code0 0 0
+vcode4 code4 0 0
+vcode3 code3 0 {vdd}
+vcode2 code2 0 {vdd}
+vcode1 code1 0 {vdd}
+vcode0 code0 0 {vdd}
 
 * LO source, 0 dBm available from 100 ohm differential
 vlo_p src_p 0 dc 0 ac 0.5 sin(0 0.4472 33g 0 0 0)

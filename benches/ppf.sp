@@ -1,6 +1,6 @@
 caequad PPF core trim steps
 
-.param code=16
+.param code=15
 
 * supplies and bias reference
 vcc vcc 0 {vdd}
@@ -86,8 +86,8 @@ let step_min_deg = vecmin(abs(steps33))
 let step_max_28ghz_deg = vecmax(abs(steps28))
 let step_max_38ghz_deg = vecmax(abs(steps38))
 let monotonic = (vecmin(steps33) gt 0) or (vecmax(steps33) lt 0)
-let balance16_deg = abs(phases33[16] - 90)
-print step_max_deg step_min_deg step_max_28ghz_deg step_max_38ghz_deg monotonic balance16_deg
+let balance15_deg = abs(phases33[15] - 90)
+print step_max_deg step_min_deg step_max_28ghz_deg step_max_38ghz_deg monotonic balance15_deg
 
 .endc
 .end

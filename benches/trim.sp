@@ -3,7 +3,7 @@ caequad trim steps at 33 GHz
 .include ../spice/caequad.spice
 .include loads.spice
 
-.param code=16
+.param code=15
 
 * supplies and bias reference
 vcc vcc 0 {vdd}
@@ -56,7 +56,7 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   set phase = $&phase_mid
   set phase_38g = $&phase_high
   set amplitude = $&amplitude_mid
-  if $c = 16
+  if $c = 15
     let loss = db((v(xdut.ppf_in_p) - v(xdut.ppf_in_n)) / vi)
     let loss_mid = loss[1]
     set loss = $&loss_mid
@@ -69,7 +69,7 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
 end
 
 * check the bias point once, at the balanced code
-alterparam code = 16
+alterparam code = 15
 reset
 op
 let vcm_v = v(xdut.vcm)
@@ -87,15 +87,15 @@ let step_min_deg = vecmin(abs(steps))
 let step_max_28g_deg = vecmax(abs(steps_28g))
 let step_max_38g_deg = vecmax(abs(steps_38g))
 let monotonic = (vecmin(steps) gt 0) or (vecmax(steps) lt 0)
-let range_low_deg = phases[1] - phases[16]
-let range_high_deg = phases[30] - phases[16]
-let balance16_deg = phases[16] - 90
+let range_low_deg = phases[1] - phases[15]
+let range_high_deg = phases[30] - phases[15]
+let balance15_deg = phases[15] - 90
 let q_amp_db_per_deg = (amplitudes[30] - amplitudes[1]) / (phases[30] - phases[1])
 let ppf_loss_db = $loss
 let vcm_v = $vcm
 let base_offset_v = $offset
 print step_max_deg step_min_deg step_max_28g_deg step_max_38g_deg monotonic
-print range_low_deg range_high_deg balance16_deg q_amp_db_per_deg ppf_loss_db vcm_v base_offset_v
+print range_low_deg range_high_deg balance15_deg q_amp_db_per_deg ppf_loss_db vcm_v base_offset_v
 
 .endc
 .end

@@ -13,7 +13,7 @@ from .spice import Simulator, SpiceError
 ROOT = Path(__file__).resolve().parent.parent
 BAND_GHZ = (28, 30, 32, 33, 34, 36, 38)
 TRIM_VDD, TRIM_TEMP = 2.5, 27.0
-BALANCED = 16
+BALANCED = 15
 STEP = "1p"
 READING_NS = (3.0, 3.5)
 EVALUATION_NS = (0.6, 1.0)

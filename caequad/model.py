@@ -20,7 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build/model/caequad.osdi"
 FREQUENCY = 33e9
 CODES = (0, 8, 16, 24, 31)
-BALANCED = 16
+BALANCED = 15
 BANK = 31
 AC_CODES = (0, 1, 2, 4, 8, 15, 16, 24, 31)
 AC_POINTS = 11
@@ -511,17 +511,18 @@ class Bench:
         print(f"whole macro at {FREQUENCY / 1e9:g} GHz", flush=True)
         points = {code: self.transient(code, READING_NS[1] if code in DETECTOR_CODES else EVALUATION_NS[1]) for code in CODES}
 
-        # LO buffers alone at the macro's base amplitude at the balanced code
+        # LO buffers alone at the macro's base amplitude next to the balance
         print("LO buffers alone", flush=True)
-        lobuf_points, drive = self.lobuf(points[BALANCED]["base_mv"], fit)
+        near = min(CODES, key=lambda code: abs(code - BALANCED))
+        lobuf_points, drive = self.lobuf(points[near]["base_mv"], fit)
         lobuf = fit_lobuf(lobuf_points)
         offset = lobuf.pop("lobuf_offset")
         fit |= lobuf | drive
 
         # the bench drives pure sines; in the macro the PPF returns the buffers' harmonics to their bases
-        fit |= fit_lobuf_shift(points[BALANCED], lobuf)
+        fit |= fit_lobuf_shift(points[near], lobuf)
         print(f"  compression {fit['compression']:.3f}, AM-PM {fit['ampm']:+.4f} deg/dB, pull {fit['pull']:+.4f}, "
-              f"bench offset {offset:+.3f} deg, shift in the macro at code {BALANCED} {fit['lobuf_shift']:+.3f} deg",
+              f"bench offset {offset:+.3f} deg, shift in the macro at code {near} {fit['lobuf_shift']:+.3f} deg",
               flush=True)
 
         # detector in context

@@ -273,16 +273,23 @@ stack -4.8 [expr {$decouple_y - 0.4}] -4.4 $decouple_y {via1 via2 via3 via4}
 save ppf_quadrant
 
 # straight quadrants (I): first node to BH, second MIM to BV, rsil to SIG, first MIM to VCM
-# The I banks sit at code 16, so bit 4 goes to vcc and bits 0 to 3 to the row 0 ground rail.
 load ppf_straight -silent
 place ppf_quadrant 0 0
 rect via3 -5.0 1.0 -4.6 1.4
 rect via2 -8.0 3.6 -7.6 4.0
 rect via3 -32.7 4.4 -32.3 4.8
 rect via2 -24.0 3.2 -23.6 3.6
+
+# I banks at code 15: bit 4 to the row 0 ground rail, bits 0 to 3 strapped at the top to vcc
+set x [expr {$bank_x + [dict get $spine_x 4]}]
+stack $x [expr {$bank_y - 1.9}] [expr {$x + 0.4}] [expr {$bank_y - 1.5}] {via1 via2 via3}
+set strap_y [expr {$bank_y + 3 * $pitch_y + $top - 2.6}]
+set x1 [expr {$bank_x + [dict get $spine_x 0]}]
+set x2 [expr {$bank_x + [dict get $spine_x 3] + 0.4}]
+rect m3 $x1 $strap_y $x2 [expr {$strap_y + 0.4}]
 foreach bit {0 1 2 3} {
     set x [expr {$bank_x + [dict get $spine_x $bit]}]
-    stack $x [expr {$bank_y - 1.9}] [expr {$x + 0.4}] [expr {$bank_y - 1.5}] {via1 via2 via3}
+    rect via3 $x $strap_y [expr {$x + 0.4}] [expr {$strap_y + 0.4}]
 }
 save ppf_straight
 
@@ -355,8 +362,9 @@ pin gnd metal1 4.2 30.0 4.8 31.0
 pin gnd metal1 4.2 -31.0 4.8 -30.0
 pin gnd metal1 -4.8 -31.0 -4.2 -30.0
 set top_y [expr {$bank_y + 3 * $pitch_y + $top - 1.0}]
-pin vcc metal4 [expr {$bank_x - 1.0}] [expr {$top_y - 1.0}] [expr {$bank_x - 0.6}] $top_y
-pin vcc metal4 [expr {0.6 - $bank_x}] [expr {1.0 - $top_y}] [expr {1.0 - $bank_x}] [expr {-$top_y}]
+set x [expr {$bank_x + [dict get $spine_x 0]}]
+pin vcc metal4 $x [expr {$top_y - 1.0}] [expr {$x + 0.4}] $top_y
+pin vcc metal4 [expr {-$x - 0.4}] [expr {1.0 - $top_y}] [expr {-$x}] [expr {-$top_y}]
 foreach {bit x} $spine_x {
     set x [expr {$bank_x + $x}]
     pin code$bit metal4 [expr {-$x - 0.4}] [expr {$top_y - 1.0}] [expr {-$x}] $top_y

@@ -47,7 +47,7 @@ module caequad_model(phase, amplitude, detector);
     parameter real switch_r = 150 from (0:inf);
     parameter real switch_c = 1e-15 from [0:inf);
     parameter integer bank = 31 from [1:inf);
-    parameter integer balanced = 16 from [0:inf);
+    parameter integer balanced = 15 from [0:inf);
 
     // LO buffers: amplitude error compression, AM-PM in deg/dB, and the pull of their loads in deg/deg
     parameter real compression = 3 from (0:inf);

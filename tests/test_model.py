@@ -35,9 +35,9 @@ def test_coil_from_the_coil_model():
 
 def test_balanced_code_is_in_quadrature():
     print("symmetric loads give exact quadrature")
-    x, y = model.ppf_bases(perturbed() | {"c_high": 3e-15, "c_feed": 0.0, "c_skew": 0.0}, [16], BAND_HZ)
+    x, y = model.ppf_bases(perturbed() | {"c_high": 3e-15, "c_feed": 0.0, "c_skew": 0.0}, [model.BALANCED], BAND_HZ)
     assert model.imbalance(x, y)[1] == pytest.approx(np.zeros((1, len(BAND_HZ))), abs=1e-9)
-    x, y = model.ppf_bases(perturbed(), [16], BAND_HZ)
+    x, y = model.ppf_bases(perturbed(), [model.BALANCED], BAND_HZ)
     assert np.max(np.abs(model.imbalance(x, y)[1])) > 0.01
 
 

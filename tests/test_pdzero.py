@@ -71,7 +71,7 @@ def test_missing_or_garbled_points_fail(points):
 
 
 def test_first_code_is_balanced():
-    assert pdzero.next_code({}) == 16
+    assert pdzero.next_code({}) == 15
 
 
 def test_second_code_passes_the_predicted_zero():

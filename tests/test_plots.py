@@ -24,10 +24,10 @@ def run(tmp_path):
 
 
 def linear_model(fit, codes, frequencies_hz):
-    # phase rises 0.25 deg a code from the fit's offset at code 16, detector 15 mV a degree
+    # phase rises 0.25 deg a code from the fit's offset at the balanced code 15, detector 15 mV a degree
     # Like the real model, it fills a grid with codes down and frequencies across.
     codes, frequencies_hz = np.asarray(codes)[:, None], np.asarray(frequencies_hz)[None, :]
-    phase = fit["offset_deg"] + 0.25 * (codes - 16) + 0.1 * (frequencies_hz / 1e9 - 33)
+    phase = fit["offset_deg"] + 0.25 * (codes - 15) + 0.1 * (frequencies_hz / 1e9 - 33)
     amplitude = np.full(phase.shape, fit["amplitude_db"])
     return phase, amplitude, 0.015 * phase
 

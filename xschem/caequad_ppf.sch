@@ -120,7 +120,7 @@ N 1900 -40 1900 70 {lab=vcm}
 C {sg13g2_pr/cap_cmim.sym} 1900 100 0 0 {name=Cdecouple model=cap_cmim w=45.00e-6 l=45.00e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 130 0 0 {name=l20 lab=gnd}
 T {3 pF, AC ground of the filter} 1920 90 0 0 0.15 0.15 {}
-T {trim banks: Q banks follow the code, I banks sit at code 16} 0 800 0 0 0.3 0.3 {}
+T {trim banks: Q banks follow the code, I banks sit at code 15, the middle of the range} 0 800 0 0 0.3 0.3 {}
 T {Bit k is 2^k units, each its own instance, because copies made with m share one mismatch draw.} 0 840 0 0 0.15 0.15 {}
 T {Turning a unit on adds susceptance and removes conductance, which turns the Q phase at nearly constant amplitude.} 0 860 0 0 0.15 0.15 {}
 N 200 900 1500 900 {lab=i_p}
@@ -135,11 +135,11 @@ C {xschem/caequad_ppf_unit.sym} 600 1000 0 0 {name=xunit_ip1[1:0]}
 C {xschem/caequad_ppf_unit.sym} 900 1000 0 0 {name=xunit_ip2[3:0]}
 C {xschem/caequad_ppf_unit.sym} 1200 1000 0 0 {name=xunit_ip3[7:0]}
 C {xschem/caequad_ppf_unit.sym} 1500 1000 0 0 {name=xunit_ip4[15:0]}
-C {lab_pin.sym} 240 1000 0 0 {name=l22 lab=gnd}
-C {lab_pin.sym} 540 1000 0 0 {name=l23 lab=gnd}
-C {lab_pin.sym} 840 1000 0 0 {name=l24 lab=gnd}
-C {lab_pin.sym} 1140 1000 0 0 {name=l25 lab=gnd}
-C {lab_pin.sym} 1440 1000 0 0 {name=l26 lab=vcc}
+C {lab_pin.sym} 240 1000 0 0 {name=l22 lab=vcc}
+C {lab_pin.sym} 540 1000 0 0 {name=l23 lab=vcc}
+C {lab_pin.sym} 840 1000 0 0 {name=l24 lab=vcc}
+C {lab_pin.sym} 1140 1000 0 0 {name=l25 lab=vcc}
+C {lab_pin.sym} 1440 1000 0 0 {name=l26 lab=gnd}
 C {lab_pin.sym} 300 1050 0 0 {name=l27 lab=gnd}
 C {lab_pin.sym} 600 1050 0 0 {name=l28 lab=gnd}
 C {lab_pin.sym} 900 1050 0 0 {name=l29 lab=gnd}
@@ -157,11 +157,11 @@ C {xschem/caequad_ppf_unit.sym} 600 1300 0 0 {name=xunit_in1[1:0]}
 C {xschem/caequad_ppf_unit.sym} 900 1300 0 0 {name=xunit_in2[3:0]}
 C {xschem/caequad_ppf_unit.sym} 1200 1300 0 0 {name=xunit_in3[7:0]}
 C {xschem/caequad_ppf_unit.sym} 1500 1300 0 0 {name=xunit_in4[15:0]}
-C {lab_pin.sym} 240 1300 0 0 {name=l33 lab=gnd}
-C {lab_pin.sym} 540 1300 0 0 {name=l34 lab=gnd}
-C {lab_pin.sym} 840 1300 0 0 {name=l35 lab=gnd}
-C {lab_pin.sym} 1140 1300 0 0 {name=l36 lab=gnd}
-C {lab_pin.sym} 1440 1300 0 0 {name=l37 lab=vcc}
+C {lab_pin.sym} 240 1300 0 0 {name=l33 lab=vcc}
+C {lab_pin.sym} 540 1300 0 0 {name=l34 lab=vcc}
+C {lab_pin.sym} 840 1300 0 0 {name=l35 lab=vcc}
+C {lab_pin.sym} 1140 1300 0 0 {name=l36 lab=vcc}
+C {lab_pin.sym} 1440 1300 0 0 {name=l37 lab=gnd}
 C {lab_pin.sym} 300 1350 0 0 {name=l38 lab=gnd}
 C {lab_pin.sym} 600 1350 0 0 {name=l39 lab=gnd}
 C {lab_pin.sym} 900 1350 0 0 {name=l40 lab=gnd}
