@@ -94,7 +94,7 @@ which added R14 to R21.
    * - R16
      - serious
      - The nominal die trimmed four codes off centre, leaving +2.4 and -5.0 degrees of range, so 4 of 20 seeds fell outside.
-     - Re-centre the nominal trim and hold the step near one value at every corner, so that 31 steps span about +-5 degrees. The pre-trim sigma must fall to about 1.5 degrees.
+     - Re-centre the nominal trim (the I banks sit at code 15, the middle of the range) and hold the step near one value at every corner, so that 31 steps span about +-5 degrees. The pre-trim sigma must fall to about 1.5 degrees.
      - rows trim_range and trim_range_mismatch; mc prints ``pretrim_deg`` and the trimmed code
    * - R17
      - serious

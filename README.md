@@ -65,7 +65,7 @@ Trim runs at 27 C and 2.5 V at the corner's process, so the slow corners share o
 |---|---|---|
 | caequad_bias | sg13_hv_pmos mirror of the 100 uA reference into every block, and vcm (an HBT Vbe plus 0.6 V on rppd, about 1.35 V) for the PPF and the LO buffer bases | about 0.7 mA |
 | caequad_inbuf | cascode npn13G2 pair with 50 ohm rppd emitter degeneration, 100 ohm rppd termination, AC-coupled in and out, tank coil at the top level | about 6.0 mA |
-| caequad_ppf | two-stage RC-CR filter of rsil and cap_cmim (first stage fed RC-CR fashion, second stage staggered) and four 5-bit banks of the trim unit caequad_ppf_unit, drawn as one array per bit and bank; each unit is a 1.15 um cap_cmim in series with a 3.5 kohm rppd that a 9 um sg13_hv_nmos switch bridges, so a step turns the Q phase at nearly constant amplitude | none |
+| caequad_ppf | two-stage RC-CR filter of rsil and cap_cmim (first stage fed RC-CR fashion, second stage staggered) and four 5-bit banks of the trim unit caequad_ppf_unit, drawn as one array per bit and bank, the Q banks on the code pins and the I banks tied at code 15, the middle of the range; each unit is a 1.15 um cap_cmim in series with a 3.5 kohm rppd that a 9 um sg13_hv_nmos switch bridges, so a step turns the Q phase at nearly constant amplitude | none |
 | caequad_lobuf (x2) | pre-stage pair with rppd loads under a common-mode drop resistor and a 267 ohm rppd tail from vcm less a Vbe; cascode output pair with a 350 ohm de-Q resistor across the coils and a 50 ohm rsil between its tail and a mirror, which carries 0.12 V of rppd source degeneration like its reference so that the I and Q tails match; every HBT on an LO node is four instances | about 2.0 + 3.0 mA each |
 | caequad_pd | two Gilbert multipliers with swapped ports and summed collectors, four instances per device; quad drive delayed by 330 ohm wide rppd strips, 200 ohm rppd in each tail and 19 fF at each transconductor base keep the LO outputs' 2f common mode out of the zero | about 1.35 mA |
 | caequad_tia | matched sg13_hv_pmos sources feed the detector collectors; sg13_hv_pmos common-gate devices boosted by an NPN pair carry the difference into 1.5 kohm rppd loads | about 1.7 mA |
@@ -77,7 +77,7 @@ Trim runs at 27 C and 2.5 V at the corner's process, so the slow corners share o
 | vcc, gnd | supply | 2.38 to 2.63 V | one supply |
 | lo_p, lo_n | input | 0 dBm available from 100 ohm differential | 100 ohm on-chip termination, AC-coupled inside |
 | ibias | input | 100 uA drawn out of the pin by the bench | reference current for every block |
-| code4 to code0 | input | 0 or vcc, static | Q trim, binary, code4 is the MSB, code 16 is the balanced filter |
+| code4 to code0 | input | 0 or vcc, static | Q trim, binary, code4 is the MSB, code 15 is the balanced filter |
 | i_p, i_n, q_p, q_n | output | at least 250 mV peak differential per phase | DC level vcc through the output coils; i_p - i_n leads q_p - q_n by 90 degrees (I = cos, Q = sin) |
 | pd_p, pd_n | output | differential DC, about 5 mV per code near the zero | to the transceiver's monitor ADC, 0.5 pF per pin |
 
@@ -87,7 +87,7 @@ The coils (spice/coil.spice) sit at the top level, outside the drawn core: one o
 
 ## Trim at test
 
-The tester procedure is `caequad/tester.py`. It reads the detector voltage (the mean of pd_p - pd_n over whole LO periods after 3 ns) at codes 0 and 31 first, and fails when both readings have the same sign, when they differ by less than 20 mV (no LO or a dead detector), or when a reading is not a finite real number (NaN, an infinity or no number at all; numpy scalars of any width are accepted). It then closes in on the sign change by secant steps, each held close enough to the middle of the bracket that a bisection could still finish, so it never takes more than 8 readings in all. A die whose zero lies near the middle of the range trims in 4 or 5 readings. It returns the code whose reading has the least magnitude. Trim runs once at 27 C and 2.5 V, and the code is held afterwards across supply and temperature.
+The tester procedure is `caequad/tester.py`. It reads the detector voltage (the mean of pd_p - pd_n over whole LO periods after 3 ns) at codes 0 and 31 first, and fails when both readings have the same sign, when they differ by less than 20 mV (no LO or a dead detector), or when a reading is not a finite real number (NaN, an infinity or no number at all; numpy scalars of any width are accepted). It then closes in on the sign change by secant steps, each held close enough to the middle of the bracket that a bisection could still finish, so it never takes more than 8 readings in all. A step rounds the estimated zero toward the wider part of the bracket, and goes half a code further where that part spans more than 20 codes, because the reading bends over the code and the chord between the ends overshoots the zero by up to a code. A typical die trims in 4 or 5 readings. It returns the code whose reading has the least magnitude. Trim runs once at 27 C and 2.5 V, and the code is held afterwards across supply and temperature.
 
 ## Using it
 
@@ -126,13 +126,13 @@ You need the IHP SG13G2 PDK in `$PDK_ROOT/ihp-sg13g2`, ngspice 45, xschem, Magic
 |---|---|---|
 | chain | command | Whole macro with its coils, two mixer quads and the ADC load, the PPF core extracted from its layout. Trims at 27 C and 2.5 V at the corner's process, then evaluates 28, 30, 32, 33, 34, 36 and 38 GHz at the corner's supply and temperature with the code held. Trim and evaluation share one ngspice process and one mismatch draw; the temperature is set and checked before every analysis, and the first operating point is repeated at the end. It also prints the in-situ detector zero and the trimmed phase at the trim conditions, the compression of each LO buffer stage and the mixer quads' worst Vbc. |
 | mc | command | The same flow at 33 GHz for the 20 mismatch samples. |
-| pdzero | command | The detector zero in the macro's own context: the whole macro as chain drives it, at the trim conditions, read at code 16 and then one code past the predicted zero until two readings bracket it (at most 4). The output phase comes from the same transients, and the zero is interpolated to the zero reading. |
+| pdzero | command | The detector zero in the macro's own context: the whole macro as chain drives it, at the trim conditions, read at code 15 and then one code past the predicted zero until two readings bracket it (at most 4). The output phase comes from the same transients, and the zero is interpolated to the zero reading. |
 | trim | deck | AC at the bias point over codes 0 to 31, phase at the LO buffer bases; prints the largest step at 33 GHz (the row) and at 28 and 38 GHz. |
 | ppf | deck (signoff/ppf.toml) | The PPF core alone between the real input buffer with its coils and the two LO buffers with the PPF output coils and mixer quads; the largest Q trim step at 33 GHz over codes 0 to 31, on the extracted core. |
 | noise | deck | .noise at the bias point at 33 GHz. Each contribution is referred to the carrier at its own node (input buffer and PPF at the LO buffer base, the LO buffer at its output), so the limiting buffers' small-signal gain does not inflate the upstream part. The figure is an estimate. |
 | tia | deck | Loop gain of the TIA's local feedback by Middlebrook's double injection. |
 | lobuf_match | deck | The two LO buffers alone, driven from equal sources on vcm behind 200 ohm with the PPF output coils, loaded by their coils and mixer quads. It prints the I/Q amplitude error at the outputs, the interstage node and the bases, the compression, and the mismatch of the two output tails, for mismatch runs of the buffers alone (`signoff sim ... lobuf_match --samples 20`). No row reads it. |
-| model | command | Fits the Verilog-A model at the corner's supply and temperature from block runs of the same corner (AC of the whole macro at nine codes from 28 to 38 GHz for the filter, a bench of the two LO buffers with their loads for compression, AM-PM and pull, and two in-context detector readings for gain and zero), runs the compiled model in ngspice, and compares its phase error with whole-macro transients at codes 0, 8, 16, 24 and 31 at 33 GHz. It prints the largest difference as agree_deg and fails on a reversed phase order. |
+| model | command | Fits the Verilog-A model at the corner's supply and temperature from block runs of the same corner (AC of the whole macro at nine codes from 28 to 38 GHz for the filter, a bench of the two LO buffers with their loads for compression, AM-PM and pull, the buffers' own phase shift in the macro at code 16, and two in-context detector readings for gain and zero), runs the compiled model in ngspice, and compares its phase error with whole-macro transients at codes 0, 8, 16, 24 and 31 at 33 GHz. It prints the largest difference as agree_deg and fails on a reversed phase order. |
 
 ## Layout
 
