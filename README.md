@@ -144,7 +144,7 @@ The core is 96 by 179.1 um (17,194 um2). Each of the four outputs carries 34.3 f
 
 ## Open items
 
-`signoff/pending` lists every row not met and every part not built yet, with the best figure so far, and CI prints it. The missed rows are detector_zero, trim_range_mismatch and model_agreement (see Results and doc/failures.md). detector_zero and trim_range_mismatch each have three recorded attempts in doc/failures.md. The model met model_agreement at all five corners with the earlier LO buffers and misses at the cold corners since their output tails were matched. Its MSB fault entry is therefore aimed at the typical die (`make check-model`), which agrees within 0.175 degree on the clean design and reads 1.30 degrees with the fault. The macro has no on-chip logic, so it has no OpenROAD flow, no logic bench and no logic fault.
+`signoff/pending` lists every row not met and every part not built yet, with the best figure so far, and CI prints it. One row is missed, detector_zero (see Results and doc/failures.md), with three recorded attempts in doc/failures.md. Its planted fault is therefore caught by the nominal die's check (`make check-detector`), and the trim step at one crossed corner is listed too (see Crossed corners). trim_range_mismatch is met on the 20 seeds with a margin of one code, and the range still covers less than 3.5 sigma of the pre-trim spread. The macro has no on-chip logic, so it has no OpenROAD flow, no logic bench and no logic fault.
 
 ## Planted faults
 
@@ -153,14 +153,24 @@ Each fault is a patch that signoff applies to a copy of the project. Its first l
 | Fault | Patch | Where | Caught by |
 |---|---|---|---|
 | ppf_msb_count | the MSB of every trim bank built to the bit-3 count (8 units, not 16), in the schematic and the layout script alike | circuit and layout | row trim_step, on the extracted core |
+| ppf_msb_count_model | the same patch, judged by the model | circuit and layout | row model_agreement, whose fit cannot give the MSB eight units with binary weights |
 | pd_unswapped | detector multiplier B wired like multiplier A (ports not swapped) | circuit | the nominal die's in-context zero (`make check-detector`), because the detector_zero row already fails on the clean design |
 | layout_q_unit | the LSB unit of the Q+ bank placed in the Q- bank | layout (signoff/ppf.toml) | LVS |
 
 ## Crossed corners
 
-Crossed corners outside the locked five were run once with the short benches (tia, trim, noise, and pdzero on the nominal die) at: ss and wcs at -40 C and 2.63 V; ff and bcs at 85 C and 2.38 V; ss MOS with wcs HBT and bcs res and cap at -40 and 85 C and 2.38 V; ff MOS with bcs HBT and wcs res and cap at -40 and 85 C and 2.63 V. The TIA kept at least 63 degrees of phase margin, the noise estimate stayed at or below -147.0 dBc/Hz, and the nominal die's in-context detector zero stayed within 0.19 degree (pdzero works at the trim conditions, so only the process crossing moves it). The trim step missed once, 0.374 degree against 0.35 with ff MOS, bcs HBT, wcs res and cap at 85 C, where fast switches meet the highest filter RC (0.25 to 0.34 degree at the other five crossings). That case stays listed in signoff/pending. The chain bench was not run at the crossings, because one run costs 15 to 25 CPU-minutes.
+Crossed corners outside the locked five were run once with the short benches, outside CI, at these crossings: ss and wcs at -40 C and 2.63 V; ff and bcs at 85 C and 2.38 V; ss MOS with wcs HBT and bcs res and cap at -40 and 85 C and 2.38 V; ff MOS with bcs HBT and wcs res and cap at -40 and 85 C and 2.63 V. The trim and noise decks and pdzero (nominal die) ran on the final circuit with the extracted core, the tia and lobuf_match decks on the final LO buffers before the I banks moved to code 15, which their circuits do not contain. Each used `signoff sim build/crossed.toml BENCH --corner CROSSING`, where build/crossed.toml includes signoff/caequad.toml and adds the six crossings.
 
-After the LO buffer's output tails were matched, the trim deck was run again at five of the crossings (extracted core). It reads 0.375 degree with ff MOS, bcs HBT, wcs res and cap at 85 C (still missed), 0.336 degree at the same crossing at -40 C, and 0.25 to 0.29 degree at the other three. The trim run at ss and wcs, -40 C and 2.63 V did not finish, because it ran at the lowest priority beside a CI run and reached signoff's 30-minute limit, and the noise estimate there reads -148.2 dBc/Hz. The tia, noise and pdzero benches were not rerun at the other crossings after that change.
+| Crossing | trim step (deg), at most 0.35 | noise estimate (dBc/Hz), at most -146 | TIA phase margin (deg), at least 45 | nominal detector zero (deg) | LO buffer swing (mV), equal drive |
+|---|---|---|---|---|---|
+| ss, wcs, -40 C, 2.63 V | 0.323 | -148.2 | 66.8 | 0.057 | 391 |
+| ff, bcs, 85 C, 2.38 V | 0.291 | -148.5 | 97.4 | 0.113 | 334 |
+| ss MOS, wcs HBT, bcs res and cap, -40 C, 2.38 V | 0.252 | -148.5 | 79.5 | 0.102 | 352 |
+| ss MOS, wcs HBT, bcs res and cap, 85 C, 2.38 V | 0.267 | -149.2 | 108.0 | 0.102 | 309 |
+| ff MOS, bcs HBT, wcs res and cap, -40 C, 2.63 V | 0.336 | -146.6 | 63.1 | 0.084 | 391 |
+| ff MOS, bcs HBT, wcs res and cap, 85 C, 2.63 V | 0.375 (missed) | -148.3 | 78.6 | 0.084 | 364 |
+
+pdzero works at the trim conditions (27 C, 2.5 V), so only the process crossing moves its figure, and the hot and cold runs of one process share it. The trim step misses once, with ff MOS, bcs HBT, wcs res and cap at 85 C, where fast switches meet the highest filter RC. That case stays listed in signoff/pending. The LO buffer swing comes from lobuf_match, which drives the buffers from equal sources of about 120 mV and is not the swing row's bench. The chain bench was not run at the crossings, because one run costs 8 to 15 CPU-minutes.
 
 ## CPU time
 
