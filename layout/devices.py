@@ -1,9 +1,16 @@
 """Kit PCells for the PPF core, written to one GDS for Magic to read."""
 import os
+import shutil
 import sys
+import tempfile
 
 kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
 sys.path[:0] = [kit, os.path.join(kit, "pycell4klayout-api", "source", "python")]
+
+# The kit's PCell library writes its preprocessed modules under one fixed name in the temp folder and
+# deletes them again, so two builds at once (signoff's fault copies) race there. Each build gets its own.
+scratch = tempfile.mkdtemp(prefix="caequad-pcells-")
+tempfile.tempdir = scratch
 
 import pya
 import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
@@ -29,3 +36,4 @@ for request in requests:
 for index in [c.cell_index() for c in layout.each_cell() if c.name not in [r.split("=", 1)[0] for r in requests]]:
     layout.delete_cell(index)
 layout.write(output)
+shutil.rmtree(scratch, ignore_errors=True)
