@@ -16,48 +16,48 @@ caequad is a Ka-band quadrature LO generator hard macro on IHP SG13G2. It turns 
 
 Every figure below comes from the schematic transistors with the PPF core extracted from its layout (capacitance only), coils as lumped models with Q = 10, and the mixer quads and ADC pins as loads, unless the row says otherwise. The model_agreement row compares the Verilog-A model with those transistors.
 
-The figures come from the `signoff run signoff/caequad.toml` and `signoff run signoff/ppf.toml` of the final CI run (a fresh clone at commit 0870001, `.ci/run` with an empty HOME), over the five locked corners (typical, slow_cold, slow_hot, fast_hot, fast_cold) with 20 fixed-seed mismatch samples at typical. The bench named in each row made the figure.
+The figures come from the `signoff run signoff/caequad.toml` and `signoff run signoff/ppf.toml` of the final CI run (a fresh clone at commit ba9ff3a, `.ci/run` with an empty HOME), over the five locked corners (typical, slow_cold, slow_hot, fast_hot, fast_cold) with 20 fixed-seed mismatch samples at typical. The bench named in each row made the figure.
 
 | Row | Limit | Result | Where | Bench | Status |
 |---|---|---|---|---|---|
-| IRR at 33 GHz after trim, typical (function_typ) | at least 34 dB | 48.6 dB | typical | chain | met |
-| IRR at 33 GHz after trim, every corner (function) | at least 34 dB | 46.6 to 54.0 dB | worst at slow_cold | chain | met |
-| IRR after trim, 28 to 38 GHz (irr_band) | at least 34 dB | 37.2 dB (44.6 to 48.1 dB elsewhere) | slow_hot, 38 GHz | chain | met |
-| IRR after trim, mismatch run (irr_mismatch) | at least 32 dB | 32.1 dB worst (sample 18, trimmed to its detector zero 1.05 deg from quadrature); the next are 35.7 and 36.4 dB | typical, 20 seeds | mc | met |
-| Amplitude imbalance after trim (amp_imbalance) | at most 0.25 dB | 0.239 dB (0.021 to 0.079 dB elsewhere) | slow_hot, 38 GHz | chain | met |
-| Detector zero (detector_zero) | at most 0.7 deg | 1.41 deg worst (sample 5), mean +0.11, sigma 0.70, 5 of 20 over the limit; in-situ zero of the nominal die +0.12 deg (chain) | typical, 20 seeds | pdzero | missed |
+| IRR at 33 GHz after trim, typical (function_typ) | at least 34 dB | 49.0 dB | typical | chain | met |
+| IRR at 33 GHz after trim, every corner (function) | at least 34 dB | 46.4 to 54.5 dB | worst at fast_cold | chain | met |
+| IRR after trim, 28 to 38 GHz (irr_band) | at least 34 dB | 37.3 dB (44.6 to 48.2 dB elsewhere) | slow_hot, 38 GHz | chain | met |
+| IRR after trim, mismatch run (irr_mismatch) | at least 32 dB | 32.1 dB worst (sample 18, trimmed to its detector zero 1.05 deg from quadrature); the next are 35.7 and 36.2 dB | typical, 20 seeds | mc | met |
+| Amplitude imbalance after trim (amp_imbalance) | at most 0.25 dB | 0.237 dB (0.022 to 0.079 dB elsewhere) | slow_hot, 38 GHz | chain | met |
+| Detector zero (detector_zero) | at most 0.7 deg | 1.42 deg worst (sample 5), mean +0.11, sigma 0.72, 5 of 20 over the limit; in-situ zero of the nominal die +0.12 deg (chain) | typical, 20 seeds | pdzero | missed |
 | Largest trim step (trim_step) | at most 0.35 deg | 0.331 deg (0.267 to 0.316 elsewhere) | slow_hot | trim | met |
-| Largest trim step, core alone (ppf_trim_step, signoff/ppf.toml) | at most 0.35 deg | 0.331 deg (0.267 to 0.316 elsewhere), extracted, from `signoff sim` of the final circuits at each corner, because the PPF configuration had not run in a CI run of them when this was written | slow_hot | ppf | met |
-| Code margin (trim_range) | at least 1 code | 14 codes (15 at the fast corners) | typical, slow corners | chain | met |
-| Code margin, mismatch run (trim_range_mismatch) | at least 1 code | 0 codes for sample 14, whose zero lies beyond code 31 (it still reads 43.2 dB there); 3 to 15 codes for the rest | typical, 20 seeds | mc | missed |
-| Swing at 38 GHz (swing) | at least 250 mV | 279 mV (343 to 383 mV elsewhere) | slow_hot | chain | met |
+| Largest trim step, core alone (ppf_trim_step, signoff/ppf.toml) | at most 0.35 deg | PPF_STEP | PPF_WHERE | ppf | PPF_STATUS |
+| Code margin (trim_range) | at least 1 code | 15 codes | every corner | chain | met |
+| Code margin, mismatch run (trim_range_mismatch) | at least 1 code | 1 code (sample 14, trimmed at code 30); 4 to 15 codes for the rest | typical, 20 seeds | mc | met |
+| Swing at 38 GHz (swing) | at least 250 mV | 280 mV (344 to 383 mV elsewhere) | slow_hot | chain | met |
 | Largest HBT Vce with swing (vce) | at most 1.5 V | 1.454 V | fast_hot | chain | met |
 | Noise floor estimate (noise_floor_est) | at most -146 dBc/Hz | -147.0 dBc/Hz (-148.2 to -149.2 elsewhere) | fast_cold | noise | met (estimate) |
 | Power with the LO at 33 GHz (power) | at most 50 mW | 47.7 mW | typical | chain | met |
 | TIA phase margin (tia_phase_margin) | at least 45 deg | 64.9 deg (74.6 to 97.4 elsewhere) | slow_cold | tia | met |
-| Model against transistors (model_agreement) | at most 0.3 deg | 0.446 deg at fast_cold and 0.441 deg at slow_cold, both at code 0 (0.052 to 0.175 deg elsewhere) | fast_cold, slow_cold | model | missed |
-| IRR over the band, stretch | at least 40 dB | 37.2 dB | slow_hot | chain | printed only |
+| Model against transistors (model_agreement) | at most 0.3 deg | 0.146 deg (0.023 to 0.137 deg elsewhere) | slow_hot, code 31 | model | met |
+| IRR over the band, stretch | at least 40 dB | 37.3 dB | slow_hot | chain | printed only |
 | Noise floor, stretch | at most -152 dBc/Hz | -147.0 dBc/Hz | fast_cold | noise | printed only |
 
 Pre-trim and review figures from the same run:
 
 | Figure | typical | slow_cold | slow_hot | fast_hot | fast_cold |
 |---|---|---|---|---|---|
-| trimmed code (readings taken) | 17 (4) | 17 (5) | 17 (5) | 16 (8) | 16 (8) |
-| pre-trim phase error at 33 GHz, code 16 (deg) | 0.06 | 0.12 | 0.12 | 0.14 | 0.14 |
+| trimmed code (readings taken) | 16 (4) | 16 (4) | 16 (4) | 15 (4) | 15 (4) |
+| pre-trim phase error at 33 GHz, code 15 (deg) | 0.07 | 0.11 | 0.11 | 0.15 | 0.15 |
 | in-situ detector zero at the trim conditions (deg) | +0.12 | +0.06 | +0.06 | +0.11 | +0.11 |
-| phase at the trimmed code, trim conditions (deg) | +0.24 | +0.20 | +0.20 | +0.13 | +0.13 |
-| worst phase error over the band after trim (deg) | 0.27 | 0.41 | 0.22 | 0.67 | 0.59 |
-| worst amplitude error at the LO buffer bases (dB) | 0.78 | 0.77 | 0.79 | 0.79 | 0.63 |
-| least LO buffer base amplitude (mV peak differential) | 117 | 99 | 110 | 133 | 122 |
-| compression at 38 GHz, pre-stage x output stage | 1.86 x 4.11 | 1.74 x 4.09 | 1.50 x 2.20 | 1.95 x 4.37 | 2.82 x 8.24 |
-| largest HBT Vbc with swing (V) | 0.25 | 0.28 | 0.24 | 0.25 | 0.31 |
+| phase at the trimmed code, trim conditions (deg) | +0.21 | +0.18 | +0.18 | +0.13 | +0.13 |
+| worst phase error over the band after trim (deg) | 0.30 | 0.39 | 0.20 | 0.67 | 0.58 |
+| worst amplitude error at the LO buffer bases (dB) | 0.78 | 0.78 | 0.79 | 0.79 | 0.63 |
+| least LO buffer base amplitude (mV peak differential) | 117 | 99 | 110 | 134 | 122 |
+| compression at 38 GHz, pre-stage x output stage | 1.87 x 4.15 | 1.75 x 4.10 | 1.50 x 2.21 | 1.96 x 4.38 | 2.83 x 8.15 |
+| largest HBT Vbc with swing (V) | 0.25 | 0.29 | 0.24 | 0.25 | 0.31 |
 | largest mixer quad Vbc with swing (V) | -0.25 | -0.30 | -0.36 | -0.20 | -0.16 |
-| reading's settling error (LSB) | 0.37 | 0.43 | 0.43 | 0.27 | 0.27 |
+| reading's settling error (LSB) | 0.34 | 0.41 | 0.41 | 0.26 | 0.26 |
 | least MOS Vds - Vdsat at the corner's conditions (mV) | 123 | 74 | 113 | 71 | 138 |
 | supply power (mW) | 47.7 | 43.8 | 43.8 | 52.1 | 51.8 |
 
-Trim runs at 27 C and 2.5 V at the corner's process, so the slow corners share one trim, as do the fast ones. Power is a row at typical only. The 20-sample mc run at typical measured a pre-trim phase error (code 16, 33 GHz, at the outputs) of 2.05 degrees rms and up to 3.65 degrees, against about 1.5 degrees that the range of about -4.3 to +3.7 degrees needs, so sample 14 cannot trim. With the I and Q output tails matched, the post-trim error of the mismatch samples is set by the detector zero. Sample 18 trims to a zero 1.05 degrees from quadrature and reads 32.1 dB, against 32.
+Trim runs at 27 C and 2.5 V at the corner's process, so the slow corners share one trim, as do the fast ones. Power is a row at typical only. The 20-sample mc run at typical measured a pre-trim phase error (code 15, 33 GHz, at the outputs) of 2.05 degrees rms and up to 3.62 degrees. The range of about -4.1 to +4.0 degrees about code 15 covers these 20 seeds, sample 14 with one code to spare, but not 3.5 sigma of that spread. With the I and Q output tails matched, the post-trim error of the mismatch samples is set by the detector zero. Sample 18 trims to a zero 1.05 degrees from quadrature and reads 32.1 dB, against 32.
 
 ## Blocks
 
