@@ -20,7 +20,7 @@ The macro holds its trim code on pins and contains no on-chip logic. For that re
 |---|---|---|
 | caequad_bias | sg13_hv_pmos mirror of the 100 uA reference into every block, and the common-mode level vcm (an HBT Vbe plus 0.6 V on rppd, about 1.35 V) for the PPF and the LO buffer bases | about 0.7 mA |
 | caequad_inbuf | cascode npn13G2 pair with 50 ohm rppd emitter degeneration and an on-chip 100 ohm rppd termination, AC-coupled in and out | about 6.0 mA |
-| caequad_ppf | two-stage RC-CR filter of rsil and cap_cmim with four 5-bit banks, one on each output phase (the I banks are tied to code 16). Each unit is a 1.15 um cap_cmim in series with a 3.5 kohm rppd that a 9 um sg13_hv_nmos switch bridges. | none |
+| caequad_ppf | two-stage RC-CR filter of rsil and cap_cmim with four 5-bit banks, one on each output phase (the I banks are tied to code 15, the middle of the range). Each unit is a 1.15 um cap_cmim in series with a 3.5 kohm rppd that a 9 um sg13_hv_nmos switch bridges. | none |
 | caequad_lobuf (two) | pre-stage pair with rppd loads under a common-mode drop resistor and a 267 ohm rppd tail, and a cascode output pair with a 350 ohm de-Q resistor across its coils. The output tail runs through a 50 ohm rsil into a mirror with about 0.12 V of rppd source degeneration, like its reference, so that the I and Q tails match. | about 2.0 + 3.0 mA each |
 | caequad_pd | two Gilbert multipliers with swapped ports and summed collectors, a 200 ohm rppd in each tail and 330 ohm rppd strips delaying the quad drive | about 1.35 mA |
 | caequad_tia | folded common-gate sg13_hv_pmos TIA with an NPN booster, 1.5 kohm rppd loads | about 1.7 mA |
@@ -40,7 +40,7 @@ The coils sit at the macro's top level, outside the drawn PPF core. Every figure
 | vcc, gnd | supply | 2.38 to 2.63 V | one supply |
 | lo_p, lo_n | input | 0 dBm available from 100 ohm differential | 100 ohm on-chip termination, AC-coupled inside |
 | ibias | input | 100 uA drawn out of the pin | reference current for every block |
-| code4 to code0 | input | 0 or vcc, static | Q trim code, binary, code4 is the MSB, code 16 is the balanced filter |
+| code4 to code0 | input | 0 or vcc, static | Q trim code, binary, code4 is the MSB, code 15 is the balanced filter |
 | i_p, i_n, q_p, q_n | output | at least 250 mV peak differential per phase at 38 GHz | DC level vcc through the output coils, and i_p - i_n leads q_p - q_n by 90 degrees (I = cos, Q = sin) |
 | pd_p, pd_n | output | differential DC, 3.9 to 4.6 mV per code near the zero (extracted, final CI run) | to your monitor ADC, simulated with 0.5 pF per pin |
 
@@ -102,7 +102,7 @@ You trim each die once, at 27 C and 2.5 V, and then hold the code on the code pi
 
 1. It reads codes 0 and 31.
 2. It fails when the two readings have the same sign (the die's zero lies beyond the code range), when they differ by less than the threshold (no LO or a dead detector), or when a reading is not a finite real number.
-3. It closes in on the sign change by secant steps, each held close enough to the middle of the bracket that a bisection could still finish.
+3. It closes in on the sign change by secant steps, each held close enough to the middle of the bracket that a bisection could still finish. A step rounds the estimated zero toward the wider part of the bracket, and goes half a code further where that part spans more than 20 codes. The reading bends over the code, so the chord between the two ends of the bracket overshoots the zero by up to a code.
 4. It returns the code whose reading has the least magnitude, with every reading it took.
 
 The procedure never takes more than 8 readings, and a die whose zero lies near the middle of the range trims in 4 or 5. The testbenches use a threshold of 20 mV. The procedure does not depend on the detector's sign, so a detector wired with the opposite polarity still trims.
@@ -125,7 +125,7 @@ The chain reads the zero at 27 C and 2.5 V, so the slow corners share one extrac
 
 ## Trim bank
 
-The code turns the Q phase at nearly constant amplitude. Phase error rises with the code, and code 16 is the balanced filter. The trim testbench takes its figures at the LO buffer bases by AC analysis at the bias point over codes 0 to 31. The model gives its figures at the outputs, after the LO buffers, so its steps include the buffers' pull on the phase. The code margin comes from the chain testbench. All figures are from the CI run at commit 0870001.
+The code turns the Q phase at nearly constant amplitude. Phase error rises with the code, and code 15 is the balanced filter, so the nominal die trims at code 16. The trim testbench takes its figures at the LO buffer bases by AC analysis at the bias point over codes 0 to 31. The model gives its figures at the outputs, after the LO buffers, so its steps include the buffers' pull on the phase. The code margin comes from the chain testbench. All figures are from the CI run at commit 0870001.
 
 | Figure | View | typical | slow_cold | slow_hot | fast_hot | fast_cold |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -147,13 +147,13 @@ The code turns the Q phase at nearly constant amplitude. Phase error rises with 
 | PPF loss, input to I base, 33 GHz, code 16 (dB) | extracted | 9.16 | 9.36 | 9.11 | 8.84 | 8.30 |
 | code margin of the trimmed die (codes), at least 1 | extracted | 14 | 14 | 14 | 15 | 15 |
 
-The trim step also exceeds its limit at one crossed corner outside the five, with ff MOS, bcs HBT, wcs res and cap at 85 C and 2.63 V, where fast switches meet the highest filter RC. The crossed corners are not part of the final CI run, so that case is given here without a figure and stays on the project's list of open items.
+The trim step also exceeds its limit at one crossed corner outside the five, with ff MOS, bcs HBT, wcs res and cap at 85 C and 2.63 V, where fast switches meet the highest filter RC (see Crossed corners).
 
 ## Model
 
-The Verilog-A model (`make model` compiles it for ngspice) gives the phase error, the amplitude error and the detector voltage of the macro at one trim code and one LO frequency, as three node voltages at the operating point. It does not produce LO waveforms. Its PPF part solves the filter's nodal equations with the four banks and the output coils. The LO buffers appear as a compression of the amplitude error, an AM-PM term and a pull on the phase error, and the detector as a gain, a zero and a port skew.
+The Verilog-A model (`make model` compiles it for ngspice) gives the phase error, the amplitude error and the detector voltage of the macro at one trim code and one LO frequency, as three node voltages at the operating point. It does not produce LO waveforms. Its PPF part solves the filter's nodal equations with the four banks and the output coils. The LO buffers appear as a compression of the amplitude error, an AM-PM term, a pull on the phase error and a fixed phase shift, and the detector as a gain, a zero and a port skew.
 
-The model bench fits the model at each corner's supply and temperature. It takes the PPF from an AC analysis of the whole macro at nine codes from 28 to 38 GHz, the LO buffers from a testbench of the two buffers with their loads driven at the macro's base amplitude, and the detector from two in-context readings at codes 16 and 24. It then compares the model's phase error at 33 GHz with whole-macro transients (extracted) at codes 0, 8, 16, 24 and 31. Row model_agreement takes the largest difference. The figures below are the fits and comparisons of the CI run at commit 0870001, with model and transistor figures given as model / extracted.
+The model bench fits the model at each corner's supply and temperature. It takes the PPF from an AC analysis of the whole macro at nine codes from 28 to 38 GHz, and the LO buffers' compression, AM-PM and pull from a testbench of the two buffers with their loads, driven with pure sines at the macro's base amplitude at code 16. In the macro the PPF returns the buffers' harmonics to their bases, which that testbench lacks. The phase that the buffers add for that reason (lobuf_shift) is read from the whole-macro transient at code 16, as the output phase less the base phase less the testbench's AM-PM and pull terms. The detector comes from two in-context readings at codes 16 and 24. It then compares the model's phase error at 33 GHz with whole-macro transients (extracted) at codes 0, 8, 16, 24 and 31. Row model_agreement takes the largest difference. The figures below are the fits and comparisons of the CI run at commit 0870001, with model and transistor figures given as model / extracted.
 
 | Figure | typical | slow_cold | slow_hot | fast_hot | fast_cold |
 | --- | --- | --- | --- | --- | --- |
@@ -174,7 +174,7 @@ The model meets model_agreement at three corners (0.052 to 0.175 deg) and misses
 
 ## Before trim
 
-The chain testbench measures the die before trim only at 33 GHz and code 16, in the extracted view, and at the trim conditions, so the slow corners share one figure, as do the fast ones. The model is evaluated at each corner's own supply and temperature, and it gives the other frequencies. The figures are from the CI run at commit 0870001, the model's from the fits of that run.
+The chain testbench measures the die before trim only at 33 GHz and code 15, in the extracted view, and at the trim conditions, so the slow corners share one figure, as do the fast ones. The model is evaluated at each corner's own supply and temperature, and it gives the other frequencies. The figures are from the CI run at commit 0870001, the model's from the fits of that run.
 
 | Figure | View | typical | slow_cold | slow_hot | fast_hot | fast_cold |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -185,7 +185,7 @@ The chain testbench measures the die before trim only at 33 GHz and code 16, in 
 | IRR at 33 GHz, code 16 (dB) | extracted | 50.0 | 49.7 | 49.7 | 55.5 | 55.5 |
 | IRR at 33 GHz, code 16 (dB) | model | 50.4 | 49.7 | 55.7 | 52.6 | 57.7 |
 
-Before trim, over the band at code 16 (model, from the fits of the CI run at commit 0870001). Each cell gives the IRR in dB, then the phase error in degrees and the amplitude error in dB at the outputs.
+Before trim, over the band at code 15 (model, from the fits of the CI run at commit 0870001). Each cell gives the IRR in dB, then the phase error in degrees and the amplitude error in dB at the outputs.
 
 | GHz | typical | slow_cold | slow_hot | fast_hot | fast_cold |
 | --- | --- | --- | --- | --- | --- |
@@ -312,9 +312,24 @@ Per sample (extracted, CI run at commit 0870001). The trimmed phase error is rea
 | 19 | -1.59 | 20 (5) | 11 | -0.39 | +0.09 | 44.4 | -0.51 | 19.6 |
 | 20 | -1.78 | 26 (6) | 5 | +1.13 | -0.01 | 40.0 | +1.24 | 26.5 |
 
+## Crossed corners
+
+Six crossings outside the five corners were run once with the short testbenches, outside CI, through `signoff sim` on a configuration that adds them to the macro's own. The trim and noise testbenches and pdzero (nominal die) ran on the circuit with the I banks at code 15 and the extracted PPF core. The TIA and lobuf_match testbenches ran on the same LO buffers, detector and TIA before the I banks moved to code 15, a change that their circuits do not contain. The chain testbench was not run at the crossings, because one run costs 8 to 15 CPU-minutes, so no figure after trim is given for them.
+
+| Crossing | Trim step (deg), at most 0.35, extracted | Noise estimate (dBc/Hz), at most -146, extracted | TIA phase margin (deg), at least 45, schematic | Nominal detector zero (deg), extracted | LO buffer swing at equal drive (mV), schematic |
+|---|---|---|---|---|---|
+| ss, wcs, -40 C, 2.63 V | 0.323 | -148.2 | 66.8 | 0.057 | 391 |
+| ff, bcs, 85 C, 2.38 V | 0.291 | -148.5 | 97.4 | 0.113 | 334 |
+| ss MOS, wcs HBT, bcs res and cap, -40 C, 2.38 V | 0.252 | -148.5 | 79.5 | 0.102 | 352 |
+| ss MOS, wcs HBT, bcs res and cap, 85 C, 2.38 V | 0.267 | -149.2 | 108.0 | 0.102 | 309 |
+| ff MOS, bcs HBT, wcs res and cap, -40 C, 2.63 V | 0.336 | -146.6 | 63.1 | 0.084 | 391 |
+| ff MOS, bcs HBT, wcs res and cap, 85 C, 2.63 V | 0.375 (missed) | -148.3 | 78.6 | 0.084 | 364 |
+
+pdzero works at the trim conditions (27 C, 2.5 V), so only the process crossing moves its figure, and the hot and cold runs of one process share it. The trim step misses at one crossing, where fast switches meet the highest filter RC, and that case stays on the project's list of open items. The swing comes from lobuf_match, which drives the two buffers from equal sources of about 120 mV, so it cannot be compared with the swing row.
+
 ## EVM estimate
 
-`make evm` turns the model fits of the CI run at commit 0870001 and the spread of its mismatch run into the image-limited EVM of a 64-QAM link, EVM = 10^(-IRR/20). Before trim the die sits at code 16, and the spread column adds the pre-trim phase spread of the 20 mismatch samples at typical to every corner. After trim the die sits at the code where the model's detector reads nearest zero at 33 GHz, and the quantization column adds a uniform error of one step. Every figure in the table is model.
+`make evm` turns the model fits of the CI run at commit 0870001 and the spread of its mismatch run into the image-limited EVM of a 64-QAM link, EVM = 10^(-IRR/20). Before trim the die sits at code 15, and the spread column adds the pre-trim phase spread of the 20 mismatch samples at typical to every corner. After trim the die sits at the code where the model's detector reads nearest zero at 33 GHz, and the quantization column adds a uniform error of one step. Every figure in the table is model.
 
 The pre-trim phase spread that `make evm` takes from the mismatch run is 1.88 deg (1 sigma, extracted), with a mean of -0.92 deg over the 20 samples. The trimmed code comes from the model's own detector, so it can differ by one from the code that the chain's trim chose.
 
@@ -422,7 +437,7 @@ Only the PPF core with its four trim banks is drawn. It is 96 by 179.1 um (17,19
 
 `make plots RUN=folder LABEL="..."` draws the plots into doc/ from a finished run of the macro's configuration, and names the run in each plot. The script reads the chain's per-frequency figures from the run's command logs and checks them against the IRR and amplitude rows of values.csv before it plots, and it evaluates the model from the run's fits. The plots below are drawn from the CI run at commit 0870001.
 
-Image rejection against frequency at every corner, after trim (extracted, solid) and before trim at code 16 (model, dashed):
+Image rejection against frequency at every corner, after trim (extracted, solid) and before trim at code 15 (model, dashed):
 
 ![IRR against frequency](caequad_irr.png)
 
