@@ -29,6 +29,8 @@ STEP = "1p"
 EVALUATION_NS = (0.6, 1.0)
 DETECTOR_CODES = (16, 24)
 LOBUF_IMBALANCE_DB = 1.0
+# output amplitude error per dB at the base that the LO buffer bench resolves, 0.002 dB at 1 dB of drive
+LEAST_SLOPE = 0.002
 LOBUF_LAG_DEG = 3.0
 DRIVE_OHM = 80
 LEAST_READING_V = 0.005
@@ -250,9 +252,11 @@ def fit_lobuf(points):
     offset, ampm, pull = np.linalg.lstsq(design, shift, rcond=None)[0]
     out_db = np.array([point["out_db"] for point in points])
     _, slope = np.linalg.lstsq(design[:, :2], out_db, rcond=None)[0]
-    if slope <= 0:
-        raise ModelError(f"the LO buffer inverts the amplitude error (slope {slope:.3f})")
-    return {"compression": 1 / slope, "ampm": ampm, "pull": pull, "lobuf_offset": offset}
+    if slope < -LEAST_SLOPE:
+        raise ModelError(f"the LO buffer inverts the amplitude error (slope {slope:.4f})")
+
+    # A buffer that limits harder than the bench resolves leaves no error to measure, and its slope is noise.
+    return {"compression": 1 / max(slope, LEAST_SLOPE), "ampm": ampm, "pull": pull, "lobuf_offset": offset}
 
 
 def fit_lobuf_shift(point, lobuf):

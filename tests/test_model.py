@@ -144,6 +144,18 @@ def test_lobuf_shift_in_the_macro():
             model.fit_lobuf_shift(bad, lobuf)
 
 
+def test_lobuf_fit_hard_limiting():
+    print("a buffer that leaves no amplitude error, and one that inverts it")
+    for residual in (0.0, -0.0004, 0.0004):
+        points = lobuf_points(5.0, 0.3, 0.02)
+        for point in points:
+            point["out_db"] = residual * point["base_db"]
+        assert model.fit_lobuf(points)["compression"] == pytest.approx(1 / model.LEAST_SLOPE)
+    points = lobuf_points(-10.0, 0.3, 0.02)
+    with pytest.raises(ModelError, match="inverts"):
+        model.fit_lobuf(points)
+
+
 def test_lobuf_fit_rejects_bad_points():
     print("LO buffer runs that cannot fit")
     points = lobuf_points(5.0, 0.3, 0.02)

@@ -81,6 +81,7 @@ Each failure met while building caequad, with its cause and the fix. Figures com
 - **Nominal trim above the middle of the range.** With the I banks tied at code 16 the nominal die trimmed at code 17 (16 at the fast corners), 1.5 codes above the middle, and sample 14's zero lay about 0.2 code beyond code 31. The I banks are tied at code 15 now, so the nominal die trims at code 16 and the range reads -4.08 to +3.97 degrees about code 15 at typical (trim deck). On the same 20 seeds sample 14 trims at code 30 and the least margin is 1 code, so trim_range_mismatch is met, on those seeds only, with no code to spare (`signoff sim signoff/caequad.toml mc --corner typical` at commit e83ce67). The chain at typical and slow_hot kept its figures within 0.01 dB (amp_imbalance 0.237 dB at slow_hot).
 - **Test sources that start at their peak.** Sources starting at their peak charge coupling capacitors away from the operating point and leave a drift of several nanoseconds. Bench sources start at their mean.
 - **A repeated operating point failed after a transient.** The transient's save list persists in one ngspice process, so the final operating point lacked its nodes. The benches save those nodes too.
+- **Model bench stopped on a buffer that limits completely.** With the MSB fault the LO buffer bases grew to 183 mV at fast_cold, and the buffers left no amplitude error that the bench could resolve (+0.000 and -0.001 dB at the outputs for 1 dB at the bases). The fit read a slope of -0.000, took it for an inverted error and stopped, so the CI run at commit ba9ff3a could not judge the model fault at that corner, though the other four read 1.41 to 1.53 degrees. A slope under the bench's resolution of 0.002 dB per dB is now taken as that resolution (compression 500), and only a clearly negative slope stops the fit.
 - **Two fault builds raced in the kit's PCell library.** The two faults that patch the layout script build the core at the same time in signoff's copies, and the kit's PCell library writes its preprocessed modules under one fixed name in the temp folder and deletes them afterwards. One build found its file gone and Magic wrote no GDS, so the CI run at commit 4fe9b0b failed on the model fault's build. layout/devices.py now gives each build its own temp folder. Six builds at once failed 4 times in 30 before and never in 30 after.
 - **Breakpoints persist across resume.** A `stop when time > t` stays armed, so a resumed transient stopped at once. Continuing one transient across trim readings was dropped, because a reading still needs about 3 ns for the TIA to settle after a code change.
 - **Amplitude mismatch that no limiting removes.** In the 20-seed run two samples (4 and 5) trim well in phase but keep 0.49 dB of I/Q amplitude error at the outputs (IRR 30.6 and 30.8 dB against 32), with the output stage expanding rather than compressing the error (0.9 times). A limiting pair's output swing is its tail current times its load, so a mismatch between the I and Q output tails passes straight to the outputs. The tail mirrors were halved in length and width to cut their capacitance at 2f, which doubles their current mismatch. Fixed by matching the output tails (see the reference diode entry under LO gain path). In the final CI run the worst sample reads 32.1 dB, set by its detector zero.
