@@ -16,7 +16,7 @@ caequad is a Ka-band quadrature LO generator hard macro on IHP SG13G2. It turns 
 
 Every figure below comes from the schematic transistors with the PPF core extracted from its layout (capacitance only), coils as lumped models with Q = 10, and the mixer quads and ADC pins as loads, unless the row says otherwise. The model_agreement row compares the Verilog-A model with those transistors.
 
-The figures come from the `signoff run signoff/caequad.toml` and `signoff run signoff/ppf.toml` of the final CI run (a fresh clone at commit ba9ff3a, `.ci/run` with an empty HOME), over the five locked corners (typical, slow_cold, slow_hot, fast_hot, fast_cold) with 20 fixed-seed mismatch samples at typical. The bench named in each row made the figure.
+The figures come from the `signoff run signoff/caequad.toml` and `signoff run signoff/ppf.toml` of the final CI run (a fresh clone at commit e7e7d85, `.ci/run` with an empty HOME), over the five locked corners (typical, slow_cold, slow_hot, fast_hot, fast_cold) with 20 fixed-seed mismatch samples at typical. The bench named in each row made the figure.
 
 | Row | Limit | Result | Where | Bench | Status |
 |---|---|---|---|---|---|
@@ -27,7 +27,7 @@ The figures come from the `signoff run signoff/caequad.toml` and `signoff run si
 | Amplitude imbalance after trim (amp_imbalance) | at most 0.25 dB | 0.237 dB (0.022 to 0.079 dB elsewhere) | slow_hot, 38 GHz | chain | met |
 | Detector zero (detector_zero) | at most 0.7 deg | 1.42 deg worst (sample 5), mean +0.11, sigma 0.72, 5 of 20 over the limit; in-situ zero of the nominal die +0.12 deg (chain) | typical, 20 seeds | pdzero | missed |
 | Largest trim step (trim_step) | at most 0.35 deg | 0.331 deg (0.267 to 0.316 elsewhere) | slow_hot | trim | met |
-| Largest trim step, core alone (ppf_trim_step, signoff/ppf.toml) | at most 0.35 deg | PPF_STEP | PPF_WHERE | ppf | PPF_STATUS |
+| Largest trim step, core alone (ppf_trim_step, signoff/ppf.toml) | at most 0.35 deg | 0.331 deg (0.267 to 0.316 elsewhere) | slow_hot | ppf | met |
 | Code margin (trim_range) | at least 1 code | 15 codes | every corner | chain | met |
 | Code margin, mismatch run (trim_range_mismatch) | at least 1 code | 1 code (sample 14, trimmed at code 30); 4 to 15 codes for the rest | typical, 20 seeds | mc | met |
 | Swing at 38 GHz (swing) | at least 250 mV | 280 mV (344 to 383 mV elsewhere) | slow_hot | chain | met |
@@ -140,7 +140,7 @@ The PPF core with its four banks is the one drawn block, written by `layout/caeq
 
 ![PPF core](doc/caequad_ppf_layout.png)
 
-The core is 96 by 179.1 um (17,194 um2). Each of the four outputs carries 34.3 fF of extracted wiring, equal on all four, and the largest coupling between two phases is 0.015 fF. The first-stage nodes carry 13.1 fF (first_0, first_180) and 12.0 fF (first_90, first_270). DRC (KLayout, one thread) and LVS (netgen) pass through `signoff run signoff/ppf.toml --only drawn` on the final tree. The figures above come from the last whole run of signoff/ppf.toml, which passed (SIGNOFF PASS) with the unit at 1.14 by 1.145 um; the unit is 1.15 um square now, and that whole run was not repeated.
+The core is 96 by 179.1 um (17,194 um2). Each of the four outputs carries 34.3 fF of extracted wiring, equal on all four, and the largest coupling between two phases is 0.015 fF. The first-stage nodes carry 13.1 fF (first_0, first_180) and 12.0 fF (first_90, first_270). DRC (KLayout, one thread) and LVS (netgen) pass in the final CI run's `signoff run signoff/ppf.toml`, which also caught the layout fault. The wiring figures come from the extraction of the CI run at commit 4fe9b0b, whose core is the same.
 
 ## Open items
 
@@ -174,13 +174,13 @@ pdzero works at the trim conditions (27 C, 2.5 V), so only the process crossing 
 
 ## CPU time
 
-Every command bench prints `cpu_s`. The whole-macro benches solve with KLU, which runs the extracted core 2.5 times faster than ngspice's default solver, at a relative tolerance of 1e-4 (3e-4 was a third cheaper but moved the band-edge amplitude error by 0.03 dB). From the final CI run on this 8-core machine:
+Every command bench prints `cpu_s`. The whole-macro benches solve with KLU, which runs the extracted core 2.5 times faster than ngspice's default solver, at a relative tolerance of 1e-4. From the final CI run on this 8-core machine:
 
 | Bench | CPU time per run |
 |---|---|
-| chain | 495 to 860 s per corner |
-| mc | 226 to 747 s per sample, 501 s on average, 167 CPU-minutes for the 20 samples |
-| pdzero | 148 to 261 s per sample, 191 s on average, 64 CPU-minutes for the 20 samples |
-| model | 246 to 330 s per corner |
+| chain | 583 to 682 s per corner, 4 readings each |
+| mc | 425 to 635 s per sample, 509 s on average (4.45 readings), 170 CPU-minutes for the 20 samples |
+| pdzero | 167 to 271 s per sample, 215 s on average, 72 CPU-minutes for the 20 samples |
+| model | 221 to 338 s per corner |
 
-A reading of 3.5 ns of the whole macro costs about 60 to 100 CPU-seconds, and a trim takes 2 to 8 of them. In the final CI run the spec check of signoff/caequad.toml took 44 minutes of wall time (2657 s) on 8 cores, and `.ci/run` at commit 0870001 took 53 minutes before it stopped on a fault check, without reaching signoff/ppf.toml. That is over the 30 minutes aimed at. A faster TIA output would let a reading end at 2 ns, but it saves only about a quarter of a reading (doc/failures.md).
+A reading of 3.5 ns of the whole macro costs about 80 to 105 CPU-seconds. The per-run times move by about 20 percent from run to run on the same netlists, with the load on the machine. In the final CI run the spec check of signoff/caequad.toml took 2771 s of wall time, the fault checks 636 s and the whole of `.ci/run` 3921 s (65 minutes), against the 30 minutes aimed at. For 12 of those minutes a run of signoff/ppf.toml outside CI shared the machine. The run before it, at commit ba9ff3a with the same benches, took 2408 s for the spec check alone. The trim search now takes 4 or 5 readings where it took up to 8, but the 20 mismatch samples, each trimmed in mc and read again in pdzero, still hold most of the CPU time.

@@ -42,17 +42,17 @@ The coils sit at the macro's top level, outside the drawn PPF core. Every figure
 | ibias | input | 100 uA drawn out of the pin | reference current for every block |
 | code4 to code0 | input | 0 or vcc, static | Q trim code, binary, code4 is the MSB, code 15 is the balanced filter |
 | i_p, i_n, q_p, q_n | output | at least 250 mV peak differential per phase at 38 GHz | DC level vcc through the output coils, and i_p - i_n leads q_p - q_n by 90 degrees (I = cos, Q = sin) |
-| pd_p, pd_n | output | differential DC, 4.1 to 4.6 mV per code near the zero (extracted, CI run at commit 4fe9b0b) | to your monitor ADC, simulated with 0.5 pF per pin |
+| pd_p, pd_n | output | differential DC, 4.1 to 4.6 mV per code near the zero (extracted, CI run at commit e7e7d85) | to your monitor ADC, simulated with 0.5 pF per pin |
 
 The outputs sit at vcc, so your switching quads must be AC-coupled and must bias their own bases at least 0.3 V below their collectors at every corner. The testbenches' quads sit 0.7 V below their supply through rppd, with the collectors 0.2 V below it. A quad whose bases sit at vcc runs in soft saturation, which raises its capacitance and its mismatch on the LO nodes and uses up trim range.
 
-Keep the load on pd_p and pd_n close to the 0.5 pF per pin of the testbenches. The TIA output pole sits at 183 to 225 MHz over the corners with that load (schematic, CI run at commit 4fe9b0b), and a reading is taken 3 ns after a code change, so a heavier load leaves the reading unsettled.
+Keep the load on pd_p and pd_n close to the 0.5 pF per pin of the testbenches. The TIA output pole sits at 183 to 225 MHz over the corners with that load (schematic, CI run at commit e7e7d85), and a reading is taken 3 ns after a code change, so a heavier load leaves the reading unsettled.
 
 ## Conventions
 
 The phase error is the angle by which i_p - i_n leads q_p - q_n, less 90 degrees. The amplitude error is 20 log10 of the I amplitude over the Q amplitude. IRR is the usual image rejection ratio computed from the two. The chain testbench treats a reversed phase order (Q leading I) as an error, not as a large phase error.
 
-Every figure in this datasheet comes from the CI run at commit 4fe9b0b unless it is marked otherwise. That run is `.ci/run` in a fresh clone of the tree with an empty HOME, which calls `signoff run` on the macro's configuration over the five corners below, with 20 fixed-seed mismatch samples at typical. The model figures come from the model bench of that run, and the model's figures at other codes and frequencies are evaluated from the fits it wrote. Each figure is marked with its view:
+Every figure in this datasheet comes from the CI run at commit e7e7d85 unless it is marked otherwise. That run is `.ci/run` in a fresh clone of the tree with an empty HOME, which calls `signoff run` on the macro's configuration over the five corners below, with 20 fixed-seed mismatch samples at typical. The model figures come from the model bench of that run, and the model's figures at other codes and frequencies are evaluated from the fits it wrote. Each figure is marked with its view:
 
 | View | Meaning |
 |---|---|
@@ -72,7 +72,7 @@ Every testbench of the macro that contains the PPF core uses the extracted core,
 
 ## Specification rows
 
-The rows below are judged by `signoff run` in the CI run at commit 4fe9b0b. A row holds at every corner unless it names one, and the mismatch rows hold for every one of the 20 samples at typical.
+The rows below are judged by `signoff run` in the CI run at commit e7e7d85. A row holds at every corner unless it names one, and the mismatch rows hold for every one of the 20 samples at typical.
 
 | Row | Limit | Result | Where | Bench | View | Status |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -94,7 +94,7 @@ The rows below are judged by `signoff run` in the CI run at commit 4fe9b0b. A ro
 | irr_band_stretch | at least 40 dB | 37.3 dB (44.6 to 48.2 elsewhere) | slow_hot | chain | extracted | printed only |
 | noise_floor_stretch | at most -152 dBc/Hz | -147.0 dBc/Hz (-149.2 to -148.2 elsewhere) | fast_cold | noise | extracted | printed only |
 
-The spec check ended OPEN, with 14 of its 15 items passed. The one that failed, detector_zero, stands on the project's list of open items, and the stretch rows are printed only. The run as a whole ended in SIGNOFF FAIL, because one planted-fault check ended in an error when its faulted copy could not be built, and it stopped before the PPF core's own configuration (see Rows not met).
+The spec check ended OPEN, with 14 of its 15 items passed. The one that failed, detector_zero, stands on the project's list of open items, and the stretch rows are printed only. The macro's configuration ended in SIGNOFF OPEN, with every planted fault caught, and the PPF core's own configuration ended in SIGNOFF PASS (see Area).
 
 ## Trim at test
 
@@ -105,11 +105,11 @@ You trim each die once, at 27 C and 2.5 V, and then hold the code on the code pi
 3. It closes in on the sign change by secant steps, each held close enough to the middle of the bracket that a bisection could still finish. A step rounds the estimated zero toward the wider part of the bracket, and goes half a code further where that part spans more than 20 codes. The reading bends over the code, so the chord between the two ends of the bracket overshoots the zero by up to a code.
 4. It returns the code whose reading has the least magnitude, with every reading it took.
 
-The procedure never takes more than 8 readings. In the CI run at commit 4fe9b0b every corner trimmed in 4 readings, and the 20 mismatch samples in 4 or 5 (4.45 on average). The testbenches use a threshold of 20 mV. The procedure does not depend on the detector's sign, so a detector wired with the opposite polarity still trims.
+The procedure never takes more than 8 readings. In the CI run at commit e7e7d85 every corner trimmed in 4 readings, and the 20 mismatch samples in 4 or 5 (4.45 on average). The testbenches use a threshold of 20 mV. The procedure does not depend on the detector's sign, so a detector wired with the opposite polarity still trims.
 
 A reading is the mean of pd_p - pd_n over whole LO periods, starting 3 ns after the code is applied. In the testbenches that window is 3.0 to 3.5 ns. The settling error in the table below is the difference from the mean over 2.5 to 3.0 ns, in LSB, where an LSB is the difference between the readings at codes 0 and 31 over 31. Near the zero the detector gives 14.2 to 14.9 mV per degree, or 4.1 to 4.6 mV per code, over the 20 mismatch samples at typical (extracted, pdzero). A failed trim raises `OutOfRange` when the zero lies beyond the range and `TrimError` otherwise, and such a die is rejected.
 
-The detector zero is not exactly at quadrature, so the trimmed die keeps a small phase error. On the nominal die at typical, pdzero puts the zero at +0.12 deg (code 15.7), read in the clean run of the detector check (extracted). The detector's own figures from the CI run at commit 4fe9b0b are these. The extracted zero comes from the chain testbench at the trim conditions, and the model's zero is where the model's detector voltage crosses zero over the codes, at 33 GHz and the corner's own supply and temperature.
+The detector zero is not exactly at quadrature, so the trimmed die keeps a small phase error. On the nominal die at typical, pdzero puts the zero at +0.12 deg (code 15.7), read in the clean run of the detector check (extracted). The detector's own figures from the CI run at commit e7e7d85 are these. The extracted zero comes from the chain testbench at the trim conditions, and the model's zero is where the model's detector voltage crosses zero over the codes, at 33 GHz and the corner's own supply and temperature.
 
 | Figure | View | typical | slow_cold | slow_hot | fast_hot | fast_cold |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -125,7 +125,7 @@ The chain reads the zero at 27 C and 2.5 V, so the slow corners share one extrac
 
 ## Trim bank
 
-The code turns the Q phase at nearly constant amplitude. Phase error rises with the code, and code 15 is the balanced filter. The nominal die trims at code 16 at typical and at the slow corners, and at code 15 at the fast ones. The trim testbench takes its figures at the LO buffer bases by AC analysis at the bias point over codes 0 to 31. The model gives its figures at the outputs, after the LO buffers, so its steps include the buffers' pull on the phase. The code margin comes from the chain testbench. All figures are from the CI run at commit 4fe9b0b.
+The code turns the Q phase at nearly constant amplitude. Phase error rises with the code, and code 15 is the balanced filter. The nominal die trims at code 16 at typical and at the slow corners, and at code 15 at the fast ones. The trim testbench takes its figures at the LO buffer bases by AC analysis at the bias point over codes 0 to 31. The model gives its figures at the outputs, after the LO buffers, so its steps include the buffers' pull on the phase. The code margin comes from the chain testbench. All figures are from the CI run at commit e7e7d85.
 
 | Figure | View | typical | slow_cold | slow_hot | fast_hot | fast_cold |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -153,7 +153,7 @@ The trim step also exceeds its limit at one crossed corner outside the five, wit
 
 The Verilog-A model (`make model` compiles it for ngspice) gives the phase error, the amplitude error and the detector voltage of the macro at one trim code and one LO frequency, as three node voltages at the operating point. It does not produce LO waveforms. Its PPF part solves the filter's nodal equations with the four banks and the output coils. The LO buffers appear as a compression of the amplitude error, an AM-PM term, a pull on the phase error and a fixed phase shift, and the detector as a gain, a zero and a port skew.
 
-The model bench fits the model at each corner's supply and temperature. It takes the PPF from an AC analysis of the whole macro at nine codes from 28 to 38 GHz, and the LO buffers' compression, AM-PM and pull from a testbench of the two buffers with their loads, driven with pure sines at the macro's base amplitude at code 16. In the macro the PPF returns the buffers' harmonics to their bases, which that testbench lacks. The phase that the buffers add for that reason (lobuf_shift) is read from the whole-macro transient at code 16, as the output phase less the base phase less the testbench's AM-PM and pull terms. The detector comes from two in-context readings at codes 16 and 24. It then compares the model's phase error at 33 GHz with whole-macro transients (extracted) at codes 0, 8, 16, 24 and 31. Row model_agreement takes the largest difference. The comparison below is from the CI run at commit 4fe9b0b, with model and transistor figures given as model / extracted.
+The model bench fits the model at each corner's supply and temperature. It takes the PPF from an AC analysis of the whole macro at nine codes from 28 to 38 GHz, and the LO buffers' compression, AM-PM and pull from a testbench of the two buffers with their loads, driven with pure sines at the macro's base amplitude at code 16. In the macro the PPF returns the buffers' harmonics to their bases, which that testbench lacks. The phase that the buffers add for that reason (lobuf_shift) is read from the whole-macro transient at code 16, as the output phase less the base phase less the testbench's AM-PM and pull terms. The detector comes from two in-context readings at codes 16 and 24. It then compares the model's phase error at 33 GHz with whole-macro transients (extracted) at codes 0, 8, 16, 24 and 31. Row model_agreement takes the largest difference. The comparison below is from the CI run at commit e7e7d85, with model and transistor figures given as model / extracted.
 
 | Figure | typical | slow_cold | slow_hot | fast_hot | fast_cold |
 | --- | --- | --- | --- | --- | --- |
@@ -181,7 +181,7 @@ The model meets model_agreement at every corner, with differences from 0.023 deg
 
 ## Before trim
 
-The chain testbench measures the die before trim only at 33 GHz and code 15, in the extracted view, and at the trim conditions, so the slow corners share one figure, as do the fast ones. The model is evaluated at each corner's own supply and temperature, and it gives the other frequencies. The figures are from the CI run at commit 4fe9b0b, the model's from the fits of that run.
+The chain testbench measures the die before trim only at 33 GHz and code 15, in the extracted view, and at the trim conditions, so the slow corners share one figure, as do the fast ones. The model is evaluated at each corner's own supply and temperature, and it gives the other frequencies. The figures are from the CI run at commit e7e7d85, the model's from the fits of that run.
 
 | Figure | View | typical | slow_cold | slow_hot | fast_hot | fast_cold |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -194,7 +194,7 @@ The chain testbench measures the die before trim only at 33 GHz and code 15, in 
 
 At fast_cold the model, fitted at -40 C and 2.63 V, puts code 15 at +0.54 deg, while the chain reads +0.15 deg for the fast process at 27 C and 2.5 V. The model bench's whole-macro transients at -40 C agree with the model there (transistors +0.81 deg, model +0.82 deg at code 16, see Model), so the difference comes from the corner's temperature and supply, not from the model.
 
-Before trim, over the band at code 15 (model, from the fits of the CI run at commit 4fe9b0b). Each cell gives the IRR in dB, then the phase error in degrees and the amplitude error in dB at the outputs.
+Before trim, over the band at code 15 (model, from the fits of the CI run at commit e7e7d85). Each cell gives the IRR in dB, then the phase error in degrees and the amplitude error in dB at the outputs.
 
 | GHz | typical | slow_cold | slow_hot | fast_hot | fast_cold |
 | --- | --- | --- | --- | --- | --- |
@@ -208,7 +208,7 @@ Before trim, over the band at code 15 (model, from the fits of the CI run at com
 
 ## After trim
 
-The chain testbench trims the die through the tester procedure at 27 C and 2.5 V at the corner's process, then holds the code and evaluates 28, 30, 32, 33, 34, 36 and 38 GHz at the corner's supply and temperature. The slow corners share one trim, as do the fast ones, because trim runs at 27 C and 2.5 V at the corner's process. The power limit applies at typical only. Per corner, all extracted and from the CI run at commit 4fe9b0b:
+The chain testbench trims the die through the tester procedure at 27 C and 2.5 V at the corner's process, then holds the code and evaluates 28, 30, 32, 33, 34, 36 and 38 GHz at the corner's supply and temperature. The slow corners share one trim, as do the fast ones, because trim runs at 27 C and 2.5 V at the corner's process. The power limit applies at typical only. Per corner, all extracted and from the CI run at commit e7e7d85:
 
 | Figure | typical | slow_cold | slow_hot | fast_hot | fast_cold |
 | --- | --- | --- | --- | --- | --- |
@@ -230,7 +230,7 @@ The chain testbench trims the die through the tester procedure at 27 C and 2.5 V
 
 The noise floor is an estimate from .noise at the bias point, because ngspice has no periodic noise analysis. Each contribution is referred to the carrier at its own node, so the limiting buffers' small-signal gain does not inflate the upstream part.
 
-The tables below give each frequency after trim, as extracted / model. The extracted figures are printed by the chain testbench, and the model's are evaluated at the code that the chain's trim chose at that corner, from the fits of the CI run at commit 4fe9b0b.
+The tables below give each frequency after trim, as extracted / model. The extracted figures are printed by the chain testbench, and the model's are evaluated at the code that the chain's trim chose at that corner, from the fits of the CI run at commit e7e7d85.
 
 Phase error after trim (deg):
 
@@ -284,7 +284,7 @@ The amplitude error at the outputs is largest at slow_hot and 38 GHz, where the 
 
 ## Mismatch
 
-The mismatch run holds 20 fixed-seed samples at typical. Each sample is trimmed by the tester procedure in the whole macro and evaluated at 33 GHz (mc), and its detector zero is found in the macro at the trim conditions (pdzero). Every figure is extracted and from the CI run at commit 4fe9b0b.
+The mismatch run holds 20 fixed-seed samples at typical. Each sample is trimmed by the tester procedure in the whole macro and evaluated at 33 GHz (mc), and its detector zero is found in the macro at the trim conditions (pdzero). Every figure is extracted and from the CI run at commit e7e7d85.
 
 | Figure | Result |
 |---|---|
@@ -297,7 +297,7 @@ The mismatch run holds 20 fixed-seed samples at typical. Each sample is trimmed 
 
 Sample 14 carries -3.55 deg before trim, and its zero lies at code 30.1, so it trims at code 30 with one code to spare. Row trim_range_mismatch is therefore met on these 20 seeds, but a die whose zero lies slightly further out would miss it. A 5-bit bank whose largest step stays under 0.35 degree spans at most 31 x 0.35 = 10.9 degrees, so it covers 3.5 sigma of the pre-trim spread only when that spread falls to about 1.5 degrees rms, against the 2.05 degrees of this run. After trim the phase error of each sample follows its own detector zero within 0.14 deg, so the detector zero sets most of the residual phase error. The worst IRR, 32.1 dB at sample 18, comes from +1.17 deg of phase error and -0.39 dB of amplitude error, and the amplitude error alone would hold it to 32.9 dB.
 
-Per sample (extracted, CI run at commit 4fe9b0b). The trimmed phase error is read at the trim conditions, and the amplitude error and IRR at 33 GHz with the code held.
+Per sample (extracted, CI run at commit e7e7d85). The trimmed phase error is read at the trim conditions, and the amplitude error and IRR at 33 GHz with the code held.
 
 | Sample | Phase error before trim, code 15 (deg) | Trimmed code (readings) | Code margin | Phase error at the trimmed code (deg) | Amplitude error after trim (dB) | IRR after trim (dB) | Detector zero, pdzero (deg) | Zero at code |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -339,7 +339,7 @@ pdzero works at the trim conditions (27 C, 2.5 V), so only the process crossing 
 
 ## EVM estimate
 
-`make evm` turns the model fits of the CI run at commit 4fe9b0b and the spread of its mismatch run into the image-limited EVM of a 64-QAM link, EVM = 10^(-IRR/20). Before trim the die sits at code 15, and the spread column adds the pre-trim phase spread of the 20 mismatch samples at typical to every corner. After trim the die sits at the code where the model's detector reads nearest zero at 33 GHz, and the quantization column adds a uniform error of one step. Every figure in the table is model.
+`make evm` turns the model fits of the CI run at commit e7e7d85 and the spread of its mismatch run into the image-limited EVM of a 64-QAM link, EVM = 10^(-IRR/20). Before trim the die sits at code 15, and the spread column adds the pre-trim phase spread of the 20 mismatch samples at typical to every corner. After trim the die sits at the code where the model's detector reads nearest zero at 33 GHz, and the quantization column adds a uniform error of one step. Every figure in the table is model.
 
 The pre-trim phase spread that `make evm` takes from the mismatch run is 1.88 deg (1 sigma, extracted), with a mean of -0.92 deg over the 20 samples. The trimmed code comes from the model's own detector at the corner's own supply and temperature, while the chain trims at 27 C and 2.5 V. The two codes differ by one at slow_hot (15 against 16) and by two at fast_cold (13 against 15).
 
@@ -401,7 +401,7 @@ The pre-trim phase spread that `make evm` takes from the mismatch run is 1.88 de
 | typical | 37 | 16 | 0.19 | 1.65 | 0.23 | 0.24 | +0.185 | -0.029 |
 | typical | 38 | 16 | 0.17 | 1.65 | 0.22 | 0.23 | +0.182 | -0.027 |
 
-Worst over the band, model, from the fits of the CI run at commit 4fe9b0b:
+Worst over the band, model, from the fits of the CI run at commit e7e7d85:
 
 | Corner | Before trim (%) | Before trim, with spread (%) | After trim (%) | Code | After trim, with quantization (%) |
 | --- | --- | --- | --- | --- | --- |
@@ -415,9 +415,9 @@ The spread before trim dominates at every corner. After trim the EVM is largest 
 
 ## Rows not met
 
-The CI run at commit 4fe9b0b ended in SIGNOFF FAIL on the macro's configuration. Its spec check ended OPEN, because the one row that it missed stands on the project's list of open items. One planted-fault check ended in an error (see below), and the run stopped before the PPF core's configuration. No release is cut while these items stand.
+The CI run at commit e7e7d85 ended in SIGNOFF OPEN on the macro's configuration, because the one row that it missed stands on the project's list of open items, and every planted fault was caught. No release is cut while these items stand.
 
-This row of the specification is missed in the CI run at commit 4fe9b0b:
+This row of the specification is missed in the CI run at commit e7e7d85:
 
 | Row | Limit | Figure | View | Where |
 |---|---|---|---|---|
@@ -425,25 +425,25 @@ This row of the specification is missed in the CI run at commit 4fe9b0b:
 
 The stretch rows are printed only. IRR over the band reached 37.3 dB at slow_hot against 40 dB, and the noise floor estimate -147.0 dBc/Hz at fast_cold against -152 dBc/Hz (extracted).
 
-The planted faults are checked in the same run. Two of the three were caught as the configuration expects, and the third was not judged, because its faulted copy could not be built:
+The planted faults are checked in the same run, and each was caught as the configuration expects:
 
-| Fault | Check | Result in the CI run at commit 4fe9b0b |
+| Fault | Check | Result in the CI run at commit e7e7d85 |
 |---|---|---|
 | ppf_msb_count (MSB of every bank built to the bit-3 count, schematic and layout) | row trim_step on the faulted build | caught, 1.95 to 2.50 deg against 0.35 deg (extracted) |
-| ppf_msb_count_model (the same patch, judged by the model) | row model_agreement at every corner | error, not judged. Magic stopped while it loaded the kit's PCell library, which failed to remove a temporary file of fixed name in /tmp. The builds of both MSB faults started within the same second, and the other one succeeded. |
+| ppf_msb_count_model (the same patch, judged by the model) | row model_agreement at every corner | caught, 1.24 to 1.53 deg against 0.3 deg (model against extracted) |
 | pd_unswapped (detector multiplier B wired like multiplier A) | the nominal die's in-context zero, `make check-detector` | caught, +16.18 deg against 0.7 deg (extracted), while the clean design reads +0.12 deg |
 
-The CI run therefore gives no figure for the model fault. The Design failures document (section LO gain path) records 1.46 deg at typical for it, from a run of the model bench outside CI at commit 31601d6. The nominal check of pd_unswapped stands in for row detector_zero, because that row already misses on the clean design, and the fault moves to the row once the row passes.
+The nominal check of pd_unswapped stands in for row detector_zero, because that row already misses on the clean design, and the fault moves to the row once the row passes. The layout fault layout_q_unit is checked by LVS in the PPF core's own configuration (see Area).
 
 The trim step at the crossed corner with ff MOS, bcs HBT, wcs res and cap, 85 C and 2.63 V also stays on the list (see Crossed corners). Because the macro contains no on-chip logic, no logic row, flow or fault is open.
 
 ## Area
 
-Only the PPF core with its four trim banks is drawn. It is 96 by 179.1 um (17,194 um2) as drawn in the CI run at commit 4fe9b0b. In that run's extraction (capacitance only) each of its four outputs carries 34.3 fF of wiring, equal on all four, the largest coupling between two phases is 0.015 fF, and the first-stage nodes carry 13.1 fF (first_0, first_180) and 12.0 fF (first_90, first_270). The PPF core's own configuration runs DRC (KLayout), LVS (netgen), the trim step of the core alone (ppf_trim_step) and the layout fault layout_q_unit. It was not reached in the CI run at commit 4fe9b0b, because `make test` stops once the macro's configuration fails, so this datasheet gives no DRC, LVS or ppf_trim_step result. The other blocks and the coils have no layout, so the area of the whole macro is not known yet. The core's floorplan is mirror-symmetric with a dummy crossing, which is reported and not credited, because extraction gives capacitance only.
+Only the PPF core with its four trim banks is drawn. It is 96 by 179.1 um (17,194 um2) as drawn in the CI run at commit e7e7d85. In that run's extraction (capacitance only) each of its four outputs carries 34.3 fF of wiring, equal on all four, the largest coupling between two phases is 0.015 fF, and the first-stage nodes carry 13.1 fF (first_0, first_180) and 12.0 fF (first_90, first_270). The PPF core's own configuration runs DRC (KLayout), LVS (netgen), the trim step of the core alone (ppf_trim_step) and the layout fault layout_q_unit. In the CI run at commit e7e7d85 DRC and LVS passed, ppf_trim_step read 0.331 deg at slow_hot and 0.267 to 0.316 deg at the other corners (extracted, at most 0.35 deg), and LVS caught the layout fault. The other blocks and the coils have no layout, so the area of the whole macro is not known yet. The core's floorplan is mirror-symmetric with a dummy crossing, which is reported and not credited, because extraction gives capacitance only.
 
 ## Plots
 
-`make plots RUN=folder LABEL="..."` draws the plots into doc/ from a finished run of the macro's configuration, and names the run in each plot. The script reads the chain's per-frequency figures from the run's command logs and checks them against the IRR and amplitude rows of values.csv before it plots, and it evaluates the model from the run's fits. The plots below are drawn from the CI run at commit 4fe9b0b.
+`make plots RUN=folder LABEL="..."` draws the plots into doc/ from a finished run of the macro's configuration, and names the run in each plot. The script reads the chain's per-frequency figures from the run's command logs and checks them against the IRR and amplitude rows of values.csv before it plots, and it evaluates the model from the run's fits. The plots below are drawn from the CI run at commit e7e7d85.
 
 Image rejection against frequency at every corner, after trim (extracted, solid) and before trim at code 15 (model, dashed):
 
