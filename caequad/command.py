@@ -4,6 +4,8 @@ import os
 import resource
 import time
 
+from .spice import Simulator
+
 
 def main(name, build, measure, errors):
     """Build a bench from signoff's files, measure it and print its figures; a failure exits non-zero."""
@@ -21,6 +23,7 @@ def main(name, build, measure, errors):
         bench.spice.close()
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = time.process_time() - started + children.ru_utime + children.ru_stime
+    figures["sim_ns"] = Simulator.simulated_ns
     for figure, value in figures.items():
         print(f"{figure} = {value:.6g}" if isinstance(value, float) else f"{figure} = {value}")
     return 0

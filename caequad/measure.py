@@ -81,3 +81,30 @@ def worst(values, larger_is_worse):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise MeasureError(f"{value!r} is not a finite number")
     return max(values) if larger_is_worse else min(values)
+
+
+def zero_phase(points):
+    """Output phase where the reading crosses zero, interpolated in (reading, phase) pairs.
+
+    points maps code to (reading in volts, phase error in degrees). The pair of adjacent codes whose
+    readings change sign is used; without one, the two readings nearest zero are extrapolated.
+    Returns (phase, fractional code, bracketed).
+    """
+    if len(points) < 2:
+        raise MeasureError(f"{len(points)} reading(s); the zero needs two")
+    for code, pair in points.items():
+        if not isinstance(pair, tuple) or len(pair) != 2:
+            raise MeasureError(f"the point at code {code} is {pair!r}, not (reading, phase)")
+        worst([pair[0], pair[1]], larger_is_worse=True)
+    codes = sorted(points)
+    pairs = [(low, high) for low, high in zip(codes, codes[1:]) if points[low][0] * points[high][0] <= 0]
+    bracketed = bool(pairs)
+    if bracketed:
+        low, high = pairs[0]
+    else:
+        low, high = sorted(sorted(codes, key=lambda code: abs(points[code][0]))[:2])
+    (reading_low, phase_low), (reading_high, phase_high) = points[low], points[high]
+    if reading_high == reading_low:
+        raise MeasureError(f"codes {low} and {high} read the same; no slope")
+    fraction = -reading_low / (reading_high - reading_low)
+    return phase_low + fraction * (phase_high - phase_low), low + fraction * (high - low), bracketed

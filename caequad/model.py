@@ -13,7 +13,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from . import command, measure
-from .chain import DECK, bits
+from .chain import DECK, SETTLE_NS, WINDOW_NS, bits
 from .spice import FATAL, Simulator, SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -34,10 +34,6 @@ LEAST_SLOPE = 0.002
 LOBUF_LAG_DEG = 3.0
 DRIVE_OHM = 80
 LEAST_READING_V = 0.005
-
-# The nominal die's reading at 2.0 to 2.5 ns matched the one at 3.0 to 3.5 ns within 0.001 degree of zero.
-# This bench has no mismatch, so it takes the early window.
-READING_NS = (2.0, 2.5)
 
 # Port skew of the detector (deg). Its zero moves 0.07 degree per 2 percent of Q amplitude, which gives
 # skew / 2 = 3.5 degrees; two readings cannot separate it from the zero, so it is held.
@@ -416,31 +412,41 @@ class Bench:
             raise ModelError(f"AC gave frequencies {frequency}, not {expected}")
         return expected, np.array(i_transfer), np.array(q_transfer)
 
-    def transient(self, code, stop_ns):
-        """Output and base imbalance at 33 GHz at one code, and the detector reading when the run is long enough."""
-        self.spice.alter(vsup=self.vdd, flo=f"{FREQUENCY:.6g}", **bits(code))
-        self.spice.analysis(f"tran 0.5p {stop_ns}n 0 {STEP}", self.temp)
+    def transients(self):
+        """Output and base imbalance at 33 GHz at each compared code, and the detector reading at some, all in one
+        transient whose code pins change with the LO running."""
         names = ["v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)", "v(xdut.ppf_i_p)", "v(xdut.ppf_i_n)",
                  "v(xdut.ppf_q_p)", "v(xdut.ppf_q_n)", "v(pd_p)", "v(pd_n)"]
-        time_s, waves = self.spice.vectors(*names)
-        start = (stop_ns - (EVALUATION_NS[1] - EVALUATION_NS[0])) * 1e-9
+        slots = [SETTLE_NS + WINDOW_NS if code in DETECTOR_CODES else EVALUATION_NS[1] for code in CODES]
+        self.spice.alter(vsup=self.vdd, flo=f"{FREQUENCY:.6g}", **bits(CODES[0]))
+        self.spice.command("save " + " ".join(names))
+        now = self.spice.begin(f"tran 0.5p {sum(slots) + 1:g}n 0 {STEP}", self.temp, slots[0])
+        points, changed = {}, 0.0
+        for code, slot in zip(CODES, slots):
+            if changed > 0:
+                pins = {f"vcode{bit}": ((code >> bit) & 1) * self.vdd for bit in range(5)}
+                now = self.spice.advance(changed + slot, self.temp, **pins)
+            time_s, waves = self.spice.vectors(*names)
+            start = (now - (EVALUATION_NS[1] - EVALUATION_NS[0])) * 1e-9
 
-        def differential(positive, negative):
-            return measure.phasor(time_s, waves[positive] - waves[negative], FREQUENCY, start)
+            def differential(positive, negative):
+                return measure.phasor(time_s, waves[positive] - waves[negative], FREQUENCY, start)
 
-        out_i, out_q = differential("v(i_p)", "v(i_n)"), differential("v(q_p)", "v(q_n)")
-        base_i, base_q = differential("v(xdut.ppf_i_p)", "v(xdut.ppf_i_n)"), differential("v(xdut.ppf_q_p)", "v(xdut.ppf_q_n)")
-        out_db, out_deg = measure.imbalance(out_i, out_q)
-        base_db, base_deg = measure.imbalance(base_i, base_q)
-        point = {"out_db": out_db, "out_deg": out_deg, "base_db": base_db, "base_deg": base_deg,
-                 "base_mv": 500 * (abs(base_i) + abs(base_q))}
-        text = (f"  code {code:2d}: phase {out_deg:+.3f} deg, amplitude {out_db:+.3f} dB, base {point['base_mv']:.0f} mV "
-                f"{base_deg:+.3f} deg {base_db:+.3f} dB")
-        if stop_ns >= READING_NS[1]:
-            point["reading_v"] = measure.mean(time_s, waves["v(pd_p)"] - waves["v(pd_n)"], FREQUENCY, READING_NS[0] * 1e-9)
-            text += f", reading {1e3 * point['reading_v']:+.3f} mV"
-        print(text, flush=True)
-        return point
+            out_i, out_q = differential("v(i_p)", "v(i_n)"), differential("v(q_p)", "v(q_n)")
+            base_i, base_q = differential("v(xdut.ppf_i_p)", "v(xdut.ppf_i_n)"), differential("v(xdut.ppf_q_p)", "v(xdut.ppf_q_n)")
+            out_db, out_deg = measure.imbalance(out_i, out_q)
+            base_db, base_deg = measure.imbalance(base_i, base_q)
+            point = {"out_db": out_db, "out_deg": out_deg, "base_db": base_db, "base_deg": base_deg,
+                     "base_mv": 500 * (abs(base_i) + abs(base_q))}
+            text = (f"  code {code:2d} at {changed:4.1f} ns: phase {out_deg:+.3f} deg, amplitude {out_db:+.3f} dB, "
+                    f"base {point['base_mv']:.0f} mV {base_deg:+.3f} deg {base_db:+.3f} dB")
+            if code in DETECTOR_CODES:
+                point["reading_v"] = measure.mean(time_s, waves["v(pd_p)"] - waves["v(pd_n)"], FREQUENCY,
+                                                  (changed + SETTLE_NS) * 1e-9)
+                text += f", reading {1e3 * point['reading_v']:+.3f} mV"
+            print(text, flush=True)
+            points[code], changed = point, now
+        return points
 
     def lobuf(self, base_mv, fit):
         """Two runs of the LO buffers alone with the imbalance reversed, at the macro's base amplitude.
@@ -513,7 +519,7 @@ class Bench:
 
         # whole macro at the compared codes, the detector read at two of them
         print(f"whole macro at {FREQUENCY / 1e9:g} GHz", flush=True)
-        points = {code: self.transient(code, READING_NS[1] if code in DETECTOR_CODES else EVALUATION_NS[1]) for code in CODES}
+        points = self.transients()
 
         # LO buffers alone at the macro's base amplitude next to the balance
         print("LO buffers alone", flush=True)

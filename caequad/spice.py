@@ -11,6 +11,9 @@ SENTINEL = "caequad_step_done"
 FATAL = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|Timestep too small|"
                    r"no such command|Unable to open input file|^Undefined parameter|no such vector", re.M)
 TEMPERATURE = re.compile(r"Doing analysis at TEMP = (\S+)")
+PAUSED = re.compile(r"(?m)^\s*(\d+)\s*:\s*condition met: stop\s+when time >")
+LAST_TIME = re.compile(r"(?m)^caequad_last_time\s*=\s*(\S+)")
+TRANSIENT = re.compile(r"^\s*tran\s+\S+\s+(\S+)n\b")
 
 
 class SpiceError(RuntimeError):
@@ -20,8 +23,12 @@ class SpiceError(RuntimeError):
 class Simulator:
     """One ngspice process, so that every analysis sees the same mismatch draw."""
 
+    # transient time simulated by every instance of this process, in ns
+    simulated_ns = 0.0
+
     def __init__(self, deck, folder):
         self.folder = Path(folder)
+        self.paused_ns = None
 
         # parse once in batch mode: in pipe mode a parameter error waits for an answer on stdin
         check = self.folder / "parse_check.sp"
@@ -59,12 +66,55 @@ class Simulator:
     def analysis(self, line, temp):
         """Run one analysis at an explicit temperature and check that ngspice used it."""
         output = self.command(f"option temp={temp}\n{line}")
+        self._check_temperature(output, line, temp)
+        if "Transient op finished" in output or "gmin stepping failed" in output and "source stepping failed" in output:
+            raise SpiceError(f"'{line}': the operating point did not converge")
+        if found := TRANSIENT.match(line):
+            Simulator.simulated_ns += float(found[1])
+        self.paused_ns = None
+        return output
+
+    @staticmethod
+    def _check_temperature(output, line, temp):
         used = {float(value) for value in TEMPERATURE.findall(output)}
         if used != {float(temp)}:
             raise SpiceError(f"'{line}' ran at {sorted(used)} C, not {temp} C")
-        if "Transient op finished" in output or "gmin stepping failed" in output and "source stepping failed" in output:
+
+    def _pause(self, output, pause_ns):
+        """Check that the transient stopped at its breakpoint, and clear that breakpoint."""
+        stopped = PAUSED.findall(output)
+        if len(stopped) != 1:
+            raise SpiceError(f"the transient did not pause at {pause_ns} ns")
+        reached = LAST_TIME.search(self.command(f"delete {stopped[0]}\nlet caequad_last_time = time[length(time)-1]\n"
+                                                "print caequad_last_time"))
+        if not reached or not float(reached[1]) * 1e9 >= pause_ns:
+            raise SpiceError(f"the transient paused before {pause_ns} ns")
+        Simulator.simulated_ns += float(reached[1]) * 1e9 - (self.paused_ns or 0.0)
+        self.paused_ns = float(reached[1]) * 1e9
+        return self.paused_ns
+
+    def begin(self, line, temp, pause_ns):
+        """Start a transient that pauses once time passes pause_ns; returns the time it paused at (ns)."""
+        output = self.command(f"option temp={temp}\nstop when time > {pause_ns:.6g}n\n{line}")
+        self._check_temperature(output, line, temp)
+        if "Transient op finished" in output:
             raise SpiceError(f"'{line}': the operating point did not converge")
-        return output
+        self.paused_ns = None
+        return self._pause(output, pause_ns)
+
+    def advance(self, pause_ns, temp, **sources):
+        """Set DC sources of the paused transient (no re-parse), then run it on past pause_ns."""
+        if self.paused_ns is None:
+            raise SpiceError("no paused transient to resume")
+        lines = [f"alter {name} dc={value:.6g}" for name, value in sources.items()]
+        output = self.command("\n".join(lines + [f"stop when time > {pause_ns:.6g}n", "resume"]))
+        self._check_temperature(output, "resume", temp)
+        return self._pause(output, pause_ns)
+
+    def cpu_s(self):
+        """CPU time that this ngspice process has used so far."""
+        fields = Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
 
     def alter(self, **parameters):
         """Change parameters and re-parse the circuit."""
