@@ -250,7 +250,8 @@ class Chain:
         v_per_deg = abs((readings[31] - readings[0]) / (ends[0]["phase_deg"] - ends[1]["phase_deg"]))
         drift_v = max(abs(value["drift_v"]) for value in self.windows.values())
         figures = {"code": code, "code_margin": margin, "trimmed": int(margin > 0),
-                   "pretrim_deg": abs(pretrim["phase_deg"]), "readings": len(readings),
+                   "pretrim_deg": abs(pretrim["phase_deg"]),
+                   "pretrim_signed_deg": pretrim["phase_deg"], "readings": len(readings),
                    "settle_lsb": drift_v / lsb_v, "settle_deg": drift_v / v_per_deg, "gain_mv_deg": 1e3 * v_per_deg}
 
         # detector zero in situ and the trimmed phase, both at the trim conditions

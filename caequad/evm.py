@@ -14,7 +14,7 @@ from .model import BALANCED, BANK, ModelError, predict, read_fit
 
 BAND_HZ = np.linspace(28e9, 38e9, 11)
 TRIM_HZ = 33e9
-PRETRIM = re.compile(r"(?m)^pre-trim at 33 GHz\n\s+33 GHz: .*?, phase ([-+]?\d+\.\d+) deg,")
+PRETRIM = re.compile(r"(?m)^pretrim_signed_deg = ([-+]?\d+(?:\.\d*)?(?:e[-+]?\d+)?)\s*$")
 
 
 def evm_percent(amplitude_db, phase_deg, spread_deg=0.0):

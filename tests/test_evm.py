@@ -14,10 +14,12 @@ CASES = model.ROOT / "tests/cases"
 
 def mc_log(phase_deg):
     # the lines that the chain bench prints for one mismatch sample, values made up for the test
-    return (f"operating point at 2.5 V, 27 C, code 16\npre-trim at 33 GHz\n"
-            f"    33 GHz: IRR  33.10 dB, amplitude -0.120 dB, phase {phase_deg:+.3f} deg, swing 340 mV, "
+    return (f"LO at 33 GHz from the bias point at 2.5 V, 27 C, code 15\n"
+            f"  pre-trim: IRR  33.10 dB, amplitude -0.120 dB, phase {phase_deg:+.3f} deg, swing 340 mV, "
             f"base 130 mV (-0.700 dB, {phase_deg:+.3f} deg), compression 2.00 x 3.00\n"
-            f"trim at 2.5 V, 27 C\n  code  0:  -60.000 mV, phase -5.000 deg\npretrim_deg = {abs(phase_deg):.6g}\n")
+            f"trim at 2.5 V, 27 C, 1.5 ns settling and 0.5 ns a reading\n"
+            f"  code  0 at  1.00 ns:  -60.000 mV, drift +0.010 mV, phase -5.000 deg, amplitude -0.100 dB\n"
+            f"pretrim_deg = {abs(phase_deg):.6g}\npretrim_signed_deg = {phase_deg:.6g}\n")
 
 
 def test_evm_known_points():
@@ -64,7 +66,7 @@ def test_pretrim_spread_rejects_missing_and_garbled_logs(tmp_path):
     good = tmp_path / "good.log"
     good.write_text(mc_log(1.5))
     garbled = tmp_path / "garbled.log"
-    garbled.write_text(mc_log(1.5).replace("phase +1.500 deg, swing", "phase n/a, swing"))
+    garbled.write_text(mc_log(1.5).replace("pretrim_signed_deg = 1.5", "pretrim_signed_deg = n/a"))
     with pytest.raises(MeasureError, match="0 pre-trim"):
         evm.pretrim_spread([good, garbled])
     with pytest.raises(MeasureError, match="two or more"):
