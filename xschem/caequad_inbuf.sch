@@ -47,7 +47,7 @@ C {capa.sym} 1200 -370 0 0 {name=Cwire_out_n m=1 value=5f}
 C {sg13g2_pr/sg13_hv_nmos.sym} -1300 860 0 0 {name=MREF l=0.5u w=28u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=12.6p ad=6.3p ps=57.8u pd=28.9u}
 C {sg13g2_pr/sg13_hv_nmos.sym} -20 280 0 0 {name=MTAIL l=0.5u w=1764u ng=126 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=403.2p ad=396.9p ps=1850u pd=1821u}
 C {sg13g2_pr/rppd.sym} -680 720 0 0 {name=RCAS w=1u l=0.8u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} -540 720 2 1 {name=CCAS model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -540 810 0 0 {name=CCAS model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} -700 840 0 0 {name=QD model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/rppd.sym} -680 930 0 0 {name=RD w=1u l=1.6u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} -700 1050 0 0 {name=MBIN l=0.5u w=28u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=12.6p ad=6.3p ps=57.8u pd=28.9u}
@@ -305,31 +305,31 @@ N -1280 1130 -900 1130 {lab=gnd}
 N -900 1130 -680 1130 {lab=gnd}
 T {cascode and input bias} -900 600 0 0 0.3 0.3 {}
 N -1420 690 -680 690 {lab=vcc}
-N -680 690 -540 690 {lab=vcc}
+N -540 840 -540 860 {lab=vcc}
+C {lab_pin.sym} -540 860 0 1 {name=l37 lab=vcc}
 N -680 750 -680 780 {lab=vcas}
-N -540 750 -540 780 {lab=vcas}
-N -540 780 -680 780 {lab=vcas}
-N -540 780 -480 780 {lab=vcas}
-C {lab_pin.sym} -480 780 0 1 {name=l37 lab=vcas}
+N -680 780 -540 780 {lab=vcas}
+N -540 780 -440 780 {lab=vcas}
+C {lab_pin.sym} -440 780 0 1 {name=l38 lab=vcas}
 N -680 810 -680 795 {lab=vcas}
 N -680 795 -680 780 {lab=vcas}
 N -720 840 -750 840 {lab=vcas}
 N -750 840 -750 795 {lab=vcas}
 N -750 795 -680 795 {lab=vcas}
 N -680 840 -630 840 {lab=gnd}
-C {lab_pin.sym} -630 840 0 1 {name=l38 lab=gnd}
+C {lab_pin.sym} -630 840 0 1 {name=l39 lab=gnd}
 N -680 870 -680 900 {lab=vd}
-C {lab_wire.sym} -680 885 0 0 {name=l39 sig_type=std_logic lab=vd}
+C {lab_wire.sym} -680 885 0 0 {name=l40 sig_type=std_logic lab=vd}
 N -680 960 -680 990 {lab=vbin}
 N -680 990 -680 1020 {lab=vbin}
 N -680 990 -600 990 {lab=vbin}
-C {lab_pin.sym} -600 990 0 1 {name=l40 lab=vbin}
+C {lab_pin.sym} -600 990 0 1 {name=l41 lab=vbin}
 N -680 1050 -680 1080 {lab=gnd}
 N -680 1080 -680 1130 {lab=gnd}
 T {0.31 kohm, cascode base
 30 mV below vcc} -710 710 0 1 0.2 0.2 {}
 T {0.6 pF, holds
-the cascode base} -440 710 0 0 0.2 0.2 {}
+the cascode base} -435 800 0 0 0.2 0.2 {}
 T {Vbe replica
 of the cascode} -770 830 0 1 0.2 0.2 {}
 T {0.5 kohm, input base level
