@@ -167,7 +167,7 @@ N 110 220 0 220 {lab=tail}
 N 0 220 0 250 {lab=tail}
 C {lab_wire.sym} -60 220 0 0 {name=l17 sig_type=std_logic lab=tail}
 T {50 ohm, keeps the pair near linear
-at 0 dBm with low third harmonic} -240 130 0 1 0.2 0.2 {}
+at 0 dBm with low third harmonic} -240 198 0 1 0.2 0.2 {}
 N 0 280 0 310 {lab=gnd}
 N 0 310 0 340 {lab=gnd}
 C {lab_pin.sym} 0 340 0 1 {name=l18 lab=gnd}

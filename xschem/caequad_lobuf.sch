@@ -316,7 +316,7 @@ C {lab_pin.sym} 860 -260 0 0 {name=l34 lab=vcas}
 N 2240 -260 2260 -260 {lab=vcas}
 C {lab_pin.sym} 2260 -260 0 1 {name=l35 lab=vcas}
 T {0.375 mA each
-four units, one mismatch draw each} 840 -220 0 1 0.2 0.2 {}
+four units, one mismatch draw each} 840 -300 0 1 0.2 0.2 {}
 T {0.375 mA each
 four units, one mismatch draw each} 2280 -170 0 0 0.2 0.2 {}
 N 1560 50 1560 90 {lab=t2}
