@@ -87,7 +87,8 @@ class Simulator:
             raise SpiceError(f"the transient did not pause at {pause_ns} ns")
         reached = LAST_TIME.search(self.command(f"delete {stopped[0]}\nlet caequad_last_time = time[length(time)-1]\n"
                                                 "print caequad_last_time"))
-        if not reached or not float(reached[1]) * 1e9 >= pause_ns:
+        # the breakpoint fires at the first step past it, so a step that ends exactly there is allowed for
+        if not reached or not float(reached[1]) * 1e9 >= pause_ns * (1 - 1e-9):
             raise SpiceError(f"the transient paused before {pause_ns} ns")
         Simulator.simulated_ns += float(reached[1]) * 1e9 - (self.paused_ns or 0.0)
         self.paused_ns = float(reached[1]) * 1e9
@@ -95,7 +96,7 @@ class Simulator:
 
     def begin(self, line, temp, pause_ns):
         """Start a transient that pauses once time passes pause_ns; returns the time it paused at (ns)."""
-        output = self.command(f"option temp={temp}\nstop when time > {pause_ns:.6g}n\n{line}")
+        output = self.command(f"option temp={temp}\nstop when time > {pause_ns:.12g}n\n{line}")
         self._check_temperature(output, line, temp)
         if "Transient op finished" in output:
             raise SpiceError(f"'{line}': the operating point did not converge")
@@ -107,7 +108,7 @@ class Simulator:
         if self.paused_ns is None:
             raise SpiceError("no paused transient to resume")
         lines = [f"alter {name} dc={value:.6g}" for name, value in sources.items()]
-        output = self.command("\n".join(lines + [f"stop when time > {pause_ns:.6g}n", "resume"]))
+        output = self.command("\n".join(lines + [f"stop when time > {pause_ns:.12g}n", "resume"]))
         self._check_temperature(output, "resume", temp)
         return self._pause(output, pause_ns)
 
