@@ -102,14 +102,14 @@ C {devices/lab_pin.sym} 2420 550 0 1 {name=l53 lab=gnd}
 C {devices/lab_pin.sym} 2420 520 0 1 {name=l54 lab=gnd}
 T {30 uA follower bias} 2360 565 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2700 520 0 0 {name=MCP l=0.45u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=18p ad=13.5p ps=83.6u pd=62.7u}
-C {devices/lab_pin.sym} 2720 550 0 1 {name=l55 lab=out_p}
+C {devices/lab_pin.sym} 2720 550 0 1 {name=l55 lab=load_p}
 C {devices/lab_pin.sym} 2680 520 0 0 {name=l56 lab=g_p}
 C {devices/lab_pin.sym} 2720 490 0 1 {name=l57 lab=in_p}
 C {devices/lab_pin.sym} 2720 520 0 1 {name=l58 lab=in_p}
 T {common gate, 100 uA; body on source} 2660 565 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3000 520 0 0 {name=ROP w=2e-6 l=11.4e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 3000 490 0 0 {name=l59 lab=out_p}
-C {devices/lab_pin.sym} 3000 550 0 0 {name=l60 lab=gnd}
+C {devices/lab_pin.sym} 3000 490 0 0 {name=l59 lab=load_p}
+C {devices/lab_pin.sym} 3000 550 0 0 {name=l60 lab=shift}
 T {1.5 kohm transimpedance} 2960 565 0 0 0.2 0.2 {}
 T {common gate and booster, n side} 0 720 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 780 0 0 {name=RSN w=1e-6 l=7.4e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
@@ -159,14 +159,14 @@ C {devices/lab_pin.sym} 2420 810 0 1 {name=l87 lab=gnd}
 C {devices/lab_pin.sym} 2420 780 0 1 {name=l88 lab=gnd}
 T {30 uA follower bias} 2360 825 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2700 780 0 0 {name=MCN l=0.45u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=18p ad=13.5p ps=83.6u pd=62.7u}
-C {devices/lab_pin.sym} 2720 810 0 1 {name=l89 lab=out_n}
+C {devices/lab_pin.sym} 2720 810 0 1 {name=l89 lab=load_n}
 C {devices/lab_pin.sym} 2680 780 0 0 {name=l90 lab=g_n}
 C {devices/lab_pin.sym} 2720 750 0 1 {name=l91 lab=in_n}
 C {devices/lab_pin.sym} 2720 780 0 1 {name=l92 lab=in_n}
 T {common gate, 100 uA; body on source} 2660 825 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3000 780 0 0 {name=RON w=2e-6 l=11.4e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 3000 750 0 0 {name=l93 lab=out_n}
-C {devices/lab_pin.sym} 3000 810 0 0 {name=l94 lab=gnd}
+C {devices/lab_pin.sym} 3000 750 0 0 {name=l93 lab=load_n}
+C {devices/lab_pin.sym} 3000 810 0 0 {name=l94 lab=shift}
 T {1.5 kohm transimpedance} 2960 825 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 1040 0 0 {name=Cwire_in_p m=1 value=10f}
 C {devices/lab_pin.sym} 0 1010 0 0 {name=l95 lab=in_p}
@@ -176,3 +176,66 @@ C {devices/capa.sym} 300 1040 0 0 {name=Cwire_in_n m=1 value=10f}
 C {devices/lab_pin.sym} 300 1010 0 0 {name=l97 lab=in_n}
 C {devices/lab_pin.sym} 300 1070 0 0 {name=l98 lab=gnd}
 T {estimated wire load} 260 1085 0 0 0.2 0.2 {}
+T {output followers and level shift} 0 1240 0 0 0.3 0.3 {}
+C {sg13g2_pr/npn13G2.sym} 0 1300 0 0 {name=QOP[1:64] model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 20 1270 0 1 {name=l201 lab=col}
+C {devices/lab_pin.sym} -20 1300 0 0 {name=l202 lab=load_p}
+C {devices/lab_pin.sym} 20 1330 0 1 {name=l203 lab=out_p}
+C {devices/lab_pin.sym} 20 1300 0 1 {name=l204 lab=gnd}
+T {64 units for 0.3 mV Vbe match} -40 1345 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 300 1300 0 0 {name=QON[1:64] model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 320 1270 0 1 {name=l205 lab=col}
+C {devices/lab_pin.sym} 280 1300 0 0 {name=l206 lab=load_n}
+C {devices/lab_pin.sym} 320 1330 0 1 {name=l207 lab=out_n}
+C {devices/lab_pin.sym} 320 1300 0 1 {name=l208 lab=gnd}
+T {64 units for 0.3 mV Vbe match} 260 1345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1300 0 0 {name=MOP l=2u w=120u ng=4 as=40.5p ad=27p ps=182.7u pd=121.8u m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 620 1270 0 1 {name=l209 lab=out_p}
+C {devices/lab_pin.sym} 580 1300 0 0 {name=l210 lab=ib}
+C {devices/lab_pin.sym} 620 1330 0 1 {name=l211 lab=gnd}
+C {devices/lab_pin.sym} 620 1300 0 1 {name=l212 lab=gnd}
+T {300 uA follower sink} 560 1345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1300 0 0 {name=MON l=2u w=120u ng=4 as=40.5p ad=27p ps=182.7u pd=121.8u m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 920 1270 0 1 {name=l213 lab=out_n}
+C {devices/lab_pin.sym} 880 1300 0 0 {name=l214 lab=ib}
+C {devices/lab_pin.sym} 920 1330 0 1 {name=l215 lab=gnd}
+C {devices/lab_pin.sym} 920 1300 0 1 {name=l216 lab=gnd}
+T {300 uA follower sink} 860 1345 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 1300 0 0 {name=CLP model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 1270 0 0 {name=l217 lab=load_p}
+C {devices/lab_pin.sym} 1200 1330 0 0 {name=l218 lab=gnd}
+T {load pole damps the loop's ringing} 1160 1345 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 1300 0 0 {name=CLN model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 1270 0 0 {name=l219 lab=load_n}
+C {devices/lab_pin.sym} 1500 1330 0 0 {name=l220 lab=gnd}
+T {load pole damps the loop's ringing} 1460 1345 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1800 1300 0 0 {name=RCOL w=4e-6 l=12e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1800 1270 0 0 {name=l221 lab=vcc}
+C {devices/lab_pin.sym} 1800 1330 0 0 {name=l222 lab=col}
+T {0.45 V off the follower Vce} 1760 1345 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 1300 0 0 {name=CCOL model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2100 1270 0 0 {name=l223 lab=col}
+C {devices/lab_pin.sym} 2100 1330 0 0 {name=l224 lab=vcc}
+T {holds col against Miller feedback} 2060 1345 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2400 1300 0 0 {name=RSHIFT w=1e-6 l=152e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2400 1270 0 0 {name=l225 lab=vcc}
+C {devices/lab_pin.sym} 2400 1330 0 0 {name=l226 lab=shift_ref}
+T {25 uA sets shift below vcc} 2360 1345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 1300 0 0 {name=MSHREP l=1u w=40u ng=2 as=18p ad=9p ps=81.8u pd=40.9u m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 2720 1270 0 1 {name=l227 lab=shift_ref}
+C {devices/lab_pin.sym} 2680 1300 0 0 {name=l228 lab=shift_gate}
+C {devices/lab_pin.sym} 2720 1330 0 1 {name=l229 lab=shift_gate}
+C {devices/lab_pin.sym} 2720 1300 0 1 {name=l230 lab=shift_ref}
+T {replica of MSHIFT, 1/9.6} 2660 1345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 1300 0 0 {name=MSHSINK l=2u w=10u ng=1 as=4.5p ad=4.5p ps=20.9u pd=20.9u m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 3020 1270 0 1 {name=l231 lab=shift_gate}
+C {devices/lab_pin.sym} 2980 1300 0 0 {name=l232 lab=ib}
+C {devices/lab_pin.sym} 3020 1330 0 1 {name=l233 lab=gnd}
+C {devices/lab_pin.sym} 3020 1300 0 1 {name=l234 lab=gnd}
+T {25 uA replica bias} 2960 1345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3300 1300 0 0 {name=MSHIFT l=1u w=384u ng=16 as=97.2p ad=86.4p ps=440.1u pd=391.2u m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 3320 1270 0 1 {name=l235 lab=shift}
+C {devices/lab_pin.sym} 3280 1300 0 0 {name=l236 lab=shift_gate}
+C {devices/lab_pin.sym} 3320 1330 0 1 {name=l237 lab=gnd}
+C {devices/lab_pin.sym} 3320 1300 0 1 {name=l238 lab=shift}
+T {sinks both loads at vcc less RSHIFT drop} 3260 1345 0 0 0.2 0.2 {}

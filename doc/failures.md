@@ -52,8 +52,12 @@ Each failure met while building caequad, with its cause and the fix. Figures com
 - **TIA deck kept the other side's margin.** A failed meas inside the side loop left pm_deg at the first side's value. Every measure is cleared and checked now, and a missing crossing prints an error and no figure.
 - **Detector zero still over the limit in context.** Three recorded attempts on the row: the first cut (worst 1.73 degree, sigma 0.90, detector driven from ideal sources), the polarity-select prototype (sigma 0.63), and the in-context run with tail resistors, wide delay strips and transconductor shunts (worst 1.71 degree, mean +0.21, sigma 0.82, 20 seeds; 1.40 degree, mean +0.32, sigma 0.66 in a CI run with the drawn core; 1.41 degree, mean +0.11, sigma 0.70, 5 of 20 over, in the final CI run with the matched LO buffer tails). The detector alone, replayed from recorded LO waveforms, spreads 0.55 degree (HBT 0.34, MOS 0.1, passives about 0.45 before the wide strips). The rest is probably the quads' Vbe offset turning into a duty-cycle DC current at only about 131 mV of quad drive. Open: null the port skew (about 420 ohm by trend), more quad drive, or polarity select on the quad side.
 
-- **Readings not settled on mismatch samples.** Between 2.25 and 3.25 ns the interpolated zero still moved 0.06 to 0.21 degree on mismatch samples 1 to 5 (0.006 degree on the nominal die). Most of it is the 200 MHz TIA output pole carrying an offset transient of about 9 mV from the first nanosecond after the LO starts. An NPN emitter follower between each load and its pin (16 instances a side at 320 uA) brought a 1.5 to 2.0 ns window within 0.009 degree of the 3.0 to 3.5 ns one on the nominal die and samples 1 to 5, and the TIA margin to 82 degrees. It is not in the schematic, because its level shift on rppd follows process and left the common-gate PMOS 27 mV over Vdsat at slow_cold and the follower at 1.445 V Vce at fast_cold. A shorter window also saves less than its length, because the operating point, parse and LO start-up cost about 45 CPU-seconds a reading. Open: a level shift that follows vcc.
+- **Readings not settled on mismatch samples.** Between 2.25 and 3.25 ns the interpolated zero still moved 0.06 to 0.21 degree on mismatch samples 1 to 5 (0.006 degree on the nominal die). Most of it is the 200 MHz TIA output pole carrying an offset transient of about 9 mV from the first nanosecond after the LO starts. An NPN emitter follower between each load and its pin (16 instances a side at 320 uA) brought a 1.5 to 2.0 ns window within 0.009 degree of the 3.0 to 3.5 ns one on the nominal die and samples 1 to 5, and the TIA margin to 82 degrees. It is not in the schematic, because its level shift on rppd follows process and left the common-gate PMOS 27 mV over Vdsat at slow_cold and the follower at 1.445 V Vce at fast_cold. A shorter window also saves less than its length, because the operating point, parse and LO start-up cost about 45 CPU-seconds a reading. The loads now return to a shift node that a PMOS source follower (MSHIFT) holds at vcc less the drop of 25 uA on a 152 um rppd (RSHIFT), with a replica PMOS cancelling its Vgs. The common-gate headroom is then the difference of two rppd drops from vcc and keeps 123 to 183 mV over Vdsat across the span at every corner. Each side has 64 separate npn13G2 followers at 300 uA, so the stage adds 0.40 mV sigma of differential offset (40 seeds, typical, schematic), about 0.023 degree. The stage costs 1.57 mW at typical.
 - **A PMOS source follower rang with the ADC pin.** Against the 1.5 kohm load and 0.5 pF pin it overshot 6 to 13 percent, and a narrow one drifted 5 percent between windows at 2 mS. Dropped for the NPN follower above.
+- **Follower collector resistor rang with the pins.** A 1.4 kohm rppd from each follower collector to vcc, meant to keep Vce under 1.45 V, made each follower a common-emitter stage into its own Cbc. The load node overshot about 20 mV on a 150 mV step and settled with a 2.8 ns period (tia_step deck, typical). Both collectors now share one node (col) with a 25 um MIM to vcc, and the differential step currents cancel there.
+- **Loop ringing unmasked at the load node.** Without the 0.5 pF on the load node the booster loop's current overshoot reached the pins, 15 mV on a 150 mV step even with an ideal buffer. A 5 um MIM on each load node filters it. A larger one settles too slowly at slow_hot, a smaller one rings at typical.
+- **Replica sink short of headroom.** With a 10 um replica PMOS the replica sink had 26 to 46 mV below Vdsat at the slow corners. The replica is 40 um and the shift node 70 mV higher.
+- **Readings still settle 0.33 to 1.14 mV off.** With the followers, a full-span step is within 0.80 mV of its final value 1.5 ns later at typical, 0.38 at slow_cold, 1.14 at slow_hot, 0.56 at fast_hot and 0.33 at fast_cold (tia_step deck, schematic), against 0.3 mV. The error is overshoot. Two parts stay with an ideal buffer in place of the followers. The detector's self-heating leaves about 0.27 mV that decays over several nanoseconds (0.1 mV with its self-heating off), and the booster loop rings near 1 GHz, most at slow_hot. Open: damp the booster loop, or read the detector where its self-heating has settled.
 - **Mismatch samples follow the instance set.** Adding MOS devices to the TIA changed the mismatch draw of other blocks and moved sample 2's phase at code 16 by 4 degrees. Early and late windows are compared within one transient, never against an older run of the same sample.
 
 ## LO gain path
