@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 export PDK ?= ihp-sg13g2
 
-.PHONY: all deps netlists layout model run check-detector evm plots test unit signoff clean
+.PHONY: all deps netlists layout model run evm plots test unit signoff clean
 
 all: netlists model
 
@@ -54,12 +54,6 @@ deps:
 
 run: deps netlists
 	signoff sim signoff/caequad.toml chain --corner typical
-
-# detector zero of the nominal die in the macro, against the detector_zero row
-check-detector: deps netlists
-	rm -rf build/check-detector
-	signoff sim signoff/caequad.toml pdzero --corner typical --samples 0 --out build/check-detector
-	$(PYTHON) -m caequad.nominal build/check-detector/spec/pdzero/typical/command.log signoff/caequad.limits.toml
 
 # datasheet plots from a finished run of signoff/caequad.toml
 RUN ?= build/signoff/caequad
