@@ -10,12 +10,12 @@ export PDK ?= ihp-sg13g2
 
 .PHONY: all deps netlists layout model run evm plots test unit signoff clean
 
-all: netlists model
+all: netlists layout model
 
 netlists: $(NETLISTS)
 
 # netlist one cell at a time; xschem comments out the top .subckt, so restore it
-build/xschem/%.spice: xschem/%.sch
+build/xschem/%.spice: xschem/%.sch | deps
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) -N $*.raw.spice $<
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' -e '/^$$/d' $(@D)/$*.raw.spice > $@
@@ -30,7 +30,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: build/layout/caequad_ppf.gds
 
-build/layout/caequad_ppf.gds: layout/caequad_ppf.tcl layout/devices.py
+build/layout/caequad_ppf.gds: layout/caequad_ppf.tcl layout/devices.py | deps
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/caequad_ppf.tcl $(@D) < /dev/null
 	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
@@ -38,22 +38,33 @@ build/layout/caequad_ppf.gds: layout/caequad_ppf.tcl layout/devices.py
 # behavioural model, compiled for ngspice's pre_osdi
 model: build/model/caequad.osdi
 
-build/model/caequad.osdi: model/caequad.va
+build/model/caequad.osdi: model/caequad.va | deps
 	@mkdir -p $(@D)
 	openvaf $< -o $@
 
 # check the tools and install the Python packages the project imports
 deps:
-	@for tool in ngspice xschem magic openvaf signoff stdbuf; do \
-		command -v $$tool >/dev/null || { echo "missing tool: $$tool (see the README, section Using it)"; exit 1; }; \
-	done
+	@missing=""; for tool in ngspice xschem magic openvaf signoff stdbuf tail; do \
+		command -v $$tool >/dev/null || missing="$$missing $$tool"; \
+	done; \
+	test -z "$$missing" || { echo "missing tools:$$missing (see the README, section Using it)"; exit 1; }
 	@$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} -c "import klayout.db" || \
 		{ echo "$$PYTHON_EXE has no klayout module"; exit 1; }
 	@$(PYTHON) -c "import numpy, scipy, pytest, matplotlib" 2>/dev/null || \
 		$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore numpy scipy pytest matplotlib
 
-run: deps netlists
-	signoff sim signoff/caequad.toml chain --corner typical
+# chain at typical, following its log, because signoff shows a command's output only at the end
+RUN_OUT := build/run
+CHAIN_LOG := $(RUN_OUT)/spec/chain/typical/command.log
+
+run: all
+	@rm -rf $(RUN_OUT) $(RUN_OUT).summary
+	@echo "chain at typical: trim by the tester procedure, then 28 to 38 GHz (log in $(CHAIN_LOG))"
+	@signoff sim signoff/caequad.toml chain --corner typical -j 1 --out $(RUN_OUT) > $(RUN_OUT).summary 2>&1 & sim=$$!; \
+	tail --pid=$$sim -n +1 -F $(CHAIN_LOG) 2>/dev/null; \
+	wait $$sim; status=$$?; \
+	cat $(RUN_OUT).summary; \
+	exit $$status
 
 # datasheet plots from a finished run of signoff/caequad.toml
 RUN ?= build/signoff/caequad
