@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 export PDK ?= ihp-sg13g2
 
-.PHONY: all deps netlists layout model run evm plots test unit signoff clean
+.PHONY: all deps netlists layout model run crossed input-level evm plots test unit signoff clean
 
 all: netlists layout model
 
@@ -65,6 +65,23 @@ run: all
 	wait $$sim; status=$$?; \
 	cat $(RUN_OUT).summary; \
 	exit $$status
+
+# crossed corners of benches/crossed.toml with the short benches, outside CI
+JOBS ?= 2
+
+CROSSINGS := slow_cold_high_vdd,fast_hot_low_vdd,slow_devices_fast_rc_cold,slow_devices_fast_rc_hot,fast_devices_slow_rc_cold,fast_devices_slow_rc_hot
+
+crossed: all
+	$(PYTHON) -m caequad.sweep benches/crossed.toml --bench trim,noise,tia,lobuf_match --corner $(CROSSINGS) \
+		--show trim.step_max_deg,noise.floor_est_dbc_hz,tia.pm_deg,lobuf_match.swing_mv,lobuf_match.amp_err_db \
+		--out build/crossed --jobs $(JOBS)
+
+# LO input level at the fast and slow ends, outside CI
+LO_DBM ?= -3,0,3,6
+
+input-level: all
+	$(PYTHON) -m caequad.sweep benches/crossed.toml --bench input_level --corner fast_hot,slow_cold --at lo_dbm=$(LO_DBM) \
+		--show input_level.vbc_in_max_v,input_level.ppf_in_mv --out build/input_level --jobs $(JOBS)
 
 # datasheet plots from a finished run of signoff/caequad.toml
 RUN ?= build/signoff/caequad
