@@ -31,8 +31,10 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout: build/layout/caequad_ppf.gds
 
 build/layout/caequad_ppf.gds: layout/caequad_ppf.tcl layout/devices.py | deps
-	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/caequad_ppf.tcl $(@D) < /dev/null
+	@rm -f $@ && mkdir -p $(@D)
+	@echo "magic: drawing the PPF core (log in $(@D)/magic.log)"
+	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/caequad_ppf.tcl $(@D) < /dev/null > $(@D)/magic.log 2>&1 || \
+		{ tail -n 20 $(@D)/magic.log; echo "Magic failed on the PPF core"; exit 1; }
 	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
 
 # behavioural model, compiled for ngspice's pre_osdi
