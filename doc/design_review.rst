@@ -5,7 +5,9 @@ The plan was reviewed before design work by reviewers who had only the requireme
 finding below was worked as a concrete case by hand. The table gives the failing case, its severity, the
 fix taken into the design, and the test or run in this project that covers it. A second reading of the plan
 against the specification added R12 and R13. The first cut was then read against its own measured results,
-which added R14 to R21.
+which added R14 to R21. The built macro was read against its netlists, benches and recorded results, which
+added R22 to R29, and the revision made from those findings was worked once more by hand, which added R30 to
+R34. Where a finding is still open, the last column names the run that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -121,3 +123,68 @@ which added R14 to R21.
      - The noise estimate passed by 0.2 dB at fast_cold, and a coil at the PPF output adds about 0.5 dB to the filter's part. The detector bench's fixed PPF stand-in stops matching once the coil is added.
      - The noise deck is rerun at every corner after the gain change, and the detector bench drives the whole macro, so no stand-in is left.
      - row noise_floor_est
+   * - R22
+     - serious
+     - The detector zero spreads 0.72 degree sigma over the 20 seeds (worst 1.42 against 0.7). Runs of the detector alone with one device perturbed put about 0.47 degree in the detector, mostly the transconductors' base-collector feedthrough, and leave about 0.5 degree from the macro's context unassigned.
+     - Split each sample's zero into its mechanisms before a lever is chosen (polarity pin, softer transconductor), and decouple the shared bias nodes qb and tcb.
+     - Open: row detector_zero, mc over 20 seeds after the detector work
+   * - R23
+     - serious
+     - The worst irr_mismatch sample (32.1 dB) is set by about 0.39 dB of amplitude error beside its 1.05 degree zero, and mc printed the amplitude error only in its log.
+     - mc prints the amplitude error of every sample, and the I/Q output amplitude is matched to about 0.1 dB sigma through the tails, loads and de-Q resistors.
+     - Open: row irr_mismatch; mc prints ``amp_err_db``
+   * - R24
+     - serious
+     - The trim range spans about 1.95 sigma of the 2.05 degree pre-trim spread, so about 5 percent of dies cannot be trimmed, while the row passes on the 20 fixed seeds by one code.
+     - The pre-trim spread is brought down at the LO output nodes, the datasheet names the mixer quad that the range covers, and the untrimmable fraction stands in signoff/pending until 3 sigma fits.
+     - Open: row trim_range_mismatch; a make target for 40 seeds
+   * - R25
+     - serious
+     - CI took 59 to 65 minutes on 8 cores against the 30 aimed at, and 130 minutes from a clean clone on another 8-core machine, past CI's 120-minute limit. ``make run`` failed in a fresh clone, because it did not build the PPF layout, and printed nothing for 23 minutes when it ran.
+     - detector_zero reads the in-situ zero of mc, readings follow each other without a re-parse, and budgets are set in simulated ns. ``make run`` builds what it needs and shows the bench's log as it runs.
+     - README, section CPU time (CI wall time, ``cpu_s`` and simulated ns per bench); ``make run`` from a fresh clone
+   * - R26
+     - moderate
+     - The model bench fits the LO buffers' phase shift at code 16, one of the five codes it compares, so that code agrees nearly by construction.
+     - Take the shift from a code or a block run outside the compared set, and compare only at codes that no fit uses.
+     - Open: row model_agreement, compared only at codes that no fit uses
+   * - R27
+     - moderate
+     - The coil's fixed series loss gives Q = 10 only at 33 GHz (8.5 at 28 GHz, 11.5 at 38 GHz), which flatters swing and IRR at 38 GHz.
+     - A series and a parallel loss, each giving Q = 20 at 33 GHz, hold Q near 10 over the band. The parallel loss carries no DC.
+     - Open: rows swing and irr_band with that coil model
+   * - R28
+     - moderate
+     - The crossed-corner figures came from a configuration that was not committed, and the tia and lobuf_match figures predated the I bank change, so no run in the project could reproduce them.
+     - The crossed-corner configuration is committed with a make target, and the crossings are run again on the present circuit.
+     - benches/crossed.toml and ``make crossed`` (README, section Crossed corners)
+   * - R29
+     - minor
+     - The README called the LO inputs AC-coupled inside, while each pin has 50 ohm rppd to ground. Each reading started from an operating point without LO, so the LO start-up set its settling. The input pair reaches +0.34 V Vbc at +3 dBm at fast_hot and no bench covered the input level. ``make`` did not check the tools.
+     - The port table is written from the netlists, readings follow each other in one transient with the LO running so that only the code step settles, an input-level sweep runs outside CI, and every make target checks the tools first.
+     - README, section Ports; readings in one transient and the settle figure of the chain bench; ``make input-level``
+   * - R30
+     - serious
+     - A polarity pin cancels only the detector terms that do not reverse with it (about 0.11 degree), not the 0.5 degree from the macro's context, and the recorded 2f common-mode mechanism sits in the signal path and reverses. At 0.51 degree sigma the worst of 20 seeds has a median of 1.15 degrees.
+     - Each sample's zero is split into reversing and non-reversing mechanisms before a lever is committed, a softer transconductor is the second lever, and the target is a sigma of at most 0.21 degree.
+     - Open: row detector_zero, mc over 20 seeds after the detector work; mc prints the zero per sample
+   * - R31
+     - serious
+     - The idle transconductor pair of a polarity pin adds 9.5 fF to each quad emitter node (about 7 degrees more port skew, 2.2 dB less drive), and a steering switch above the tail resistor puts 58 fF there, which undoes the tail-resistor fix of the nominal zero.
+     - Each emitter node keeps its own tail resistor with the switch beneath it, idle emitters are bled through rppd, and the port skew is nulled again to 3 degrees or less.
+     - Open: row detector_zero, mc over 20 seeds after the detector work; the nominal in-situ zero at every corner (chain)
+   * - R32
+     - serious
+     - The plan's range arithmetic was wrong. Three times 1.5 degrees does not fit the usable +3.6 and -3.9 degrees, 1.5 percent of dies then cannot be trimmed, and the 20 fixed seeds fail the row with probability 0.26. Twelve percent more range takes the slow_hot step to 0.37 degree.
+     - The pre-trim spread target is 1.15 degrees, and the untrimmable fraction stands in signoff/pending until it is reached.
+     - Open: row trim_range_mismatch; a make target for 40 seeds
+   * - R33
+     - serious
+     - The budget of 40 CPU-seconds a reading could not be met. A whole-macro transient costs about 29 CPU-seconds per simulated ns and a reading needs about 3 ns after a code change, and with a polarity pin the spec check would approach 450 CPU-minutes.
+     - Budgets are set in simulated ns per bench, readings run in one transient with the LO running, a TIA output follower is added if the code step needs more than 1.5 ns, both polarities are read only at the ends and the final bracket, and pdzero leaves the configuration's benches.
+     - Every command bench prints simulated ns and ``cpu_s``; README, section CPU time (CI wall time)
+   * - R34
+     - serious
+     - A tester that takes one polarity less an offset read once at code 0 mis-estimates the offset by half the end reading when one polarity is dead (-37 mV on the tests' bent curve). Both guards still pass and the tester returns code 8 instead of 16 (2.1 degrees, about 33.6 dB over the band). A None in one polarity raises a TypeError before the tester's own check.
+     - Both polarities are read at codes 0 and 31, with guards on each span, on their signs and on their ratio, and each value is checked before they are combined.
+     - Open: tester unit tests for both polarities, with held-out tester cases

@@ -75,11 +75,11 @@ Trim runs at 27 C and 2.5 V at the corner's process, so the slow corners share o
 | Port | Direction | Level | Notes |
 |---|---|---|---|
 | vcc, gnd | supply | 2.38 to 2.63 V | one supply |
-| lo_p, lo_n | input | 0 dBm available from 100 ohm differential | 100 ohm on-chip termination, AC-coupled inside |
-| ibias | input | 100 uA drawn out of the pin by the bench | reference current for every block |
-| code4 to code0 | input | 0 or vcc, static | Q trim, binary, code4 is the MSB, code 15 is the balanced filter |
-| i_p, i_n, q_p, q_n | output | at least 250 mV peak differential per phase | DC level vcc through the output coils; i_p - i_n leads q_p - q_n by 90 degrees (I = cos, Q = sin) |
-| pd_p, pd_n | output | differential DC, about 5 mV per code near the zero | to the transceiver's monitor ADC, 0.5 pF per pin |
+| lo_p, lo_n | input | 0 dBm available from 100 ohm differential | each pin has 50 ohm rppd to gnd (100 ohm differential termination) and a 14 um cap_cmim (about 0.3 pF) to its base of the input pair, so the pins sit at 0 V DC and the source must not force a DC level |
+| ibias | input | 100 uA drawn out of the pin by the bench | gate and drain of the bias cell's sg13_hv_pmos diode, which every block's mirror copies |
+| code4 to code0 | input | 0 or vcc, static | gates of the Q banks' 9 um sg13_hv_nmos trim switches (2 on code0, 32 on code4), with no DC current; binary, code4 is the MSB, code 15 is the balanced filter |
+| i_p, i_n, q_p, q_n | output | at least 250 mV peak differential per phase | collectors of the LO buffer's cascode output devices with a 350 ohm rppd de-Q resistor across each pair, returned to vcc through 310 pH coils at the top level, and tapped by the detector; i_p - i_n leads q_p - q_n by 90 degrees (I = cos, Q = sin) |
+| pd_p, pd_n | output | differential DC, about 5 mV per code near the zero | drains of the TIA's common-gate sg13_hv_pmos devices, each with 1.5 kohm rppd to gnd; to the transceiver's monitor ADC, 0.5 pF per pin |
 
 The outputs sit at vcc, so the mixer's switching quad must be AC-coupled and bias its own bases at least 0.3 V below its collectors at every corner, as the benches' quad does (0.7 V below its supply through rppd, collectors 0.2 V below). A quad whose bases sit at vcc runs in soft saturation, which inflates its capacitance and its mismatch on the LO nodes.
 
@@ -91,20 +91,26 @@ The tester procedure is `caequad/tester.py`. It reads the detector voltage (the 
 
 ## Using it
 
-You need the IHP SG13G2 PDK in `$PDK_ROOT/ihp-sg13g2`, ngspice 45, xschem, Magic, a Python in `$PYTHON_EXE` with the klayout module (for the kit's PCells), Python 3.11 with numpy, scipy and pytest, and the sign-off command `signoff`, which the project needs and does not contain. `make` checks the tools and names any that is missing, and installs numpy, scipy and pytest from PyPI when they are absent. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off.
+You need the IHP SG13G2 PDK in `$PDK_ROOT/ihp-sg13g2`, ngspice 45, xschem, Magic, OpenVAF, a Python in `$PYTHON_EXE` with the klayout module (for the kit's PCells), Python 3.11 with numpy, scipy, pytest and matplotlib, and the sign-off command `signoff`, which the project needs and does not contain. Every target that builds or simulates first checks these tools and names any that is missing, and installs numpy, scipy, pytest and matplotlib from PyPI when they are absent.
+
+You will mostly use two commands. `make run` is the main job. It builds what it needs, trims the typical die through the tester procedure and evaluates it over the band, with the chain bench's progress on the terminal (one line per reading and per frequency), and ends with signoff's summary of the run. It exits non-zero when the bench fails or a row is missed. With the present chain bench it takes about 20 CPU-minutes on one core (1,216 CPU-seconds for the bench and 21 minutes of wall time in a fresh clone at commit 48de023 with an empty HOME, on a shared machine). `make test` runs the tests as CI does, and `.ci/run` calls it. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off.
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the xschem leaf cells into build/xschem |
-| `make layout` | draws the PPF core with Magic into build/layout/caequad_ppf.gds |
-| `make model` | compiles the Verilog-A model with OpenVAF into build/model/caequad.osdi |
-| `make run` | trims the typical die through the tester procedure and prints its table (the chain bench at the typical corner) |
-| `make check-detector` | the nominal die's in-context detector zero against the detector_zero limit (the unswapped-detector fault's check) |
-| `make test` | runs the unit tests, then `signoff run` on every configuration in signoff/ |
+| `make run` | builds the netlists, the layout and the model, then runs the chain bench at typical into build/run and follows its log |
+| `make test` | the unit tests, then `signoff run` on every configuration in signoff/ |
+| `make` | checks the tools, netlists the xschem leaf cells into build/xschem, draws the PPF core into build/layout/caequad_ppf.gds and compiles the model into build/model/caequad.osdi |
+| `make deps` | checks the tools and installs the Python packages |
+| `make netlists`, `make layout`, `make model` | one of the three builds that `make` does |
+| `make unit` | the unit tests alone |
+| `make signoff` | `signoff run` on every configuration in signoff/ |
+| `make crossed` | the trim, noise, tia and lobuf_match benches at the six crossed corners of benches/crossed.toml into build/crossed, then their figures and CPU time (see Crossed corners) |
+| `make input-level` | the input-level deck at fast_hot and slow_cold at -3, 0, +3 and +6 dBm into build/input_level (see Input level) |
 | `make evm` | prints the image-limited EVM of a 64-QAM link over 28 to 38 GHz at every corner from the model fits and the mismatch run of a finished `signoff run` (too long for CI) |
 | `make plots RUN=folder` | draws the datasheet's plots into doc/ from a finished `signoff run` of signoff/caequad.toml |
+| `make clean` | removes build/ |
 
-`.ci/run` checks the tools, installs the Python packages, prints the open items and calls `make test`.
+`make crossed` and `make input-level` run two simulations at a time and print each run's figures as it finishes. Set `JOBS=1` for one at a time, and `LO_DBM=...` for other input levels. Both stay out of CI. `.ci/run` checks the tools, installs the Python packages, prints the open items and calls `make test`.
 
 ## Layout of the project
 
@@ -112,8 +118,8 @@ You need the IHP SG13G2 PDK in `$PDK_ROOT/ihp-sg13g2`, ngspice 45, xschem, Magic
 |---|---|
 | xschem/ | leaf cells: caequad_bias, caequad_inbuf, caequad_ppf (with its trim unit caequad_ppf_unit), caequad_lobuf, caequad_pd, caequad_tia |
 | spice/ | the hand-written top level (caequad) and the coil model |
-| benches/ | plain ngspice decks (trim, ppf, noise, tia) and the bench loads (mixer quad) |
-| caequad/ | tester procedure, LO measurements, the ngspice pipe-mode driver, the command benches chain, mc (chain --mc), pdzero and model, the nominal detector check, the EVM estimate and the datasheet plots |
+| benches/ | plain ngspice decks (trim, ppf, noise, tia, lobuf_match, input_level), the bench loads (mixer quad) and the configuration of the crossed corners and the input-level sweep, which CI does not run |
+| caequad/ | tester procedure, LO measurements, the ngspice pipe-mode driver, the command benches chain, mc (chain --mc), pdzero and model, the runner of the crossed corners and the input-level sweep, the EVM estimate and the datasheet plots |
 | model/ | the Verilog-A model of the macro |
 | layout/ | the Magic script of the PPF core, the kit PCells it reads, and the script that draws its picture |
 | signoff/ | the sign-off configurations (caequad, ppf), the locked limits and the pending list |
@@ -133,6 +139,7 @@ You need the IHP SG13G2 PDK in `$PDK_ROOT/ihp-sg13g2`, ngspice 45, xschem, Magic
 | tia | deck | Loop gain of the TIA's local feedback by Middlebrook's double injection. |
 | lobuf_match | deck | The two LO buffers alone, driven from equal sources on vcm behind 200 ohm with the PPF output coils, loaded by their coils and mixer quads. It prints the I/Q amplitude error at the outputs, the interstage node and the bases, the compression, and the mismatch of the two output tails, for mismatch runs of the buffers alone (`signoff sim ... lobuf_match --samples 20`). No row reads it. |
 | model | command | Fits the Verilog-A model at the corner's supply and temperature from block runs of the same corner (AC of the whole macro at nine codes from 28 to 38 GHz for the filter, a bench of the two LO buffers with their loads for compression, AM-PM and pull, the buffers' own phase shift in the macro at code 16, and two in-context detector readings for gain and zero), runs the compiled model in ngspice, and compares its phase error with whole-macro transients at codes 0, 8, 16, 24 and 31 at 33 GHz. It prints the largest difference as agree_deg and fails on a reversed phase order. |
+| input_level | deck (benches/crossed.toml) | The input buffer with its tank coils, the extracted PPF core with its output coils and the two LO buffers with their coils and mixer quads, driven at 33 GHz from 100 ohm differential with the available LO power as parameter lo_dbm, at code 15. After 1 ns it prints the largest base-collector voltage of the input pair and the differential amplitude at the PPF input over the last 16 periods. No row reads it. |
 
 ## Layout
 
@@ -144,7 +151,7 @@ The core is 96 by 179.1 um (17,194 um2). Each of the four outputs carries 34.3 f
 
 ## Open items
 
-`signoff/pending` lists every row not met and every part not built yet, with the best figure so far, and CI prints it. One row is missed, detector_zero (see Results and doc/failures.md), with three recorded attempts in doc/failures.md. Its planted fault is therefore caught by the nominal die's check (`make check-detector`), and the trim step at one crossed corner is listed too (see Crossed corners). trim_range_mismatch is met on the 20 seeds with a margin of one code, and the range still covers less than 3.5 sigma of the pre-trim spread. The macro has no on-chip logic, so it has no OpenROAD flow, no logic bench and no logic fault.
+`signoff/pending` lists every row not met and every part not built yet, with the best figure so far, and CI prints it. One row is missed, detector_zero (see Results and doc/failures.md), with three recorded attempts in doc/failures.md. Its planted fault is judged by row function_typ instead (see Planted faults), and the trim step at one crossed corner is listed too (see Crossed corners). trim_range_mismatch is met on the 20 seeds with a margin of one code, and the range still covers less than 3.5 sigma of the pre-trim spread. The macro has no on-chip logic, so it has no OpenROAD flow, no logic bench and no logic fault.
 
 ## Planted faults
 
@@ -154,23 +161,62 @@ Each fault is a patch that signoff applies to a copy of the project. Its first l
 |---|---|---|---|
 | ppf_msb_count | the MSB of every trim bank built to the bit-3 count (8 units, not 16), in the schematic and the layout script alike | circuit and layout | row trim_step, on the extracted core |
 | ppf_msb_count_model | the same patch, judged by the model | circuit and layout | row model_agreement, whose fit cannot give the MSB eight units with binary weights |
-| pd_unswapped | detector multiplier B wired like multiplier A (ports not swapped) | circuit | the nominal die's in-context zero (`make check-detector`), because the detector_zero row already fails on the clean design |
+| pd_unswapped | detector multiplier B wired like multiplier A (ports not swapped) | circuit | row function_typ, because the zero moves out of the trim range (see below) |
 | layout_q_unit | the LSB unit of the Q+ bank placed in the Q- bank | layout (signoff/ppf.toml) | LVS |
+
+With pd_unswapped applied to the tree at commit 64bc9a0, `signoff sim signoff/caequad.toml chain --corner typical` read -189.5 mV at code 0 and -48.0 mV at code 31. Both ends have the same sign, so the tester failed, the chain bench held code 31 and read 11.9 dB at 33 GHz against 34 (function_typ missed, 883 CPU-seconds). The in-situ zero extrapolates to +16.2 degrees, near code 41. The unswapped detector also loads I with two quads and Q with two transconductors, which leaves 4.0 dB of amplitude error at 33 GHz.
 
 ## Crossed corners
 
-Crossed corners outside the locked five were run once with the short benches, outside CI, at these crossings: ss and wcs at -40 C and 2.63 V; ff and bcs at 85 C and 2.38 V; ss MOS with wcs HBT and bcs res and cap at -40 and 85 C and 2.38 V; ff MOS with bcs HBT and wcs res and cap at -40 and 85 C and 2.63 V. The trim and noise decks and pdzero (nominal die) ran on the final circuit with the extracted core, the tia and lobuf_match decks on the final LO buffers before the I banks moved to code 15, which their circuits do not contain. Each used `signoff sim build/crossed.toml BENCH --corner CROSSING`, where build/crossed.toml includes signoff/caequad.toml and adds the six crossings.
+Six crossings outside the locked five are defined in benches/crossed.toml, which includes signoff/caequad.toml and adds them as corners. It sits outside signoff/, so CI does not run it. `make crossed` runs the trim, noise, tia and lobuf_match benches at each crossing, one `signoff sim benches/crossed.toml BENCH --corner CROSSING` per run with the PPF core extracted, and prints each run's figures as it finishes and a table per bench at the end. It exits non-zero when a run fails or a row is missed at a crossing, so today it ends with an error, because trim_step is missed at fast_devices_slow_rc_hot.
 
-| Crossing | trim step (deg), at most 0.35 | noise estimate (dBc/Hz), at most -146 | TIA phase margin (deg), at least 45 | nominal detector zero (deg) | LO buffer swing (mV), equal drive |
+| Crossing | MOS | HBT | res, cap | vdd (V) | temp (C) |
 |---|---|---|---|---|---|
-| ss, wcs, -40 C, 2.63 V | 0.323 | -148.2 | 66.8 | 0.057 | 391 |
-| ff, bcs, 85 C, 2.38 V | 0.291 | -148.5 | 97.4 | 0.113 | 334 |
-| ss MOS, wcs HBT, bcs res and cap, -40 C, 2.38 V | 0.252 | -148.5 | 79.5 | 0.102 | 352 |
-| ss MOS, wcs HBT, bcs res and cap, 85 C, 2.38 V | 0.267 | -149.2 | 108.0 | 0.102 | 309 |
-| ff MOS, bcs HBT, wcs res and cap, -40 C, 2.63 V | 0.336 | -146.6 | 63.1 | 0.084 | 391 |
-| ff MOS, bcs HBT, wcs res and cap, 85 C, 2.63 V | 0.375 (missed) | -148.3 | 78.6 | 0.084 | 364 |
+| slow_cold_high_vdd | ss | wcs | wcs | 2.63 | -40 |
+| fast_hot_low_vdd | ff | bcs | bcs | 2.38 | 85 |
+| slow_devices_fast_rc_cold | ss | wcs | bcs | 2.38 | -40 |
+| slow_devices_fast_rc_hot | ss | wcs | bcs | 2.38 | 85 |
+| fast_devices_slow_rc_cold | ff | bcs | wcs | 2.63 | -40 |
+| fast_devices_slow_rc_hot | ff | bcs | wcs | 2.63 | 85 |
 
-pdzero works at the trim conditions (27 C, 2.5 V), so only the process crossing moves its figure, and the hot and cold runs of one process share it. The trim step misses once, with ff MOS, bcs HBT, wcs res and cap at 85 C, where fast switches meet the highest filter RC. That case stays listed in signoff/pending. The LO buffer swing comes from lobuf_match, which drives the buffers from equal sources of about 120 mV and is not the swing row's bench. The chain bench was not run at the crossings, because one run costs 8 to 15 CPU-minutes.
+The figures below come from `make crossed` at commit 48de023.
+
+| Crossing | trim step (deg), at most 0.35 | noise estimate (dBc/Hz), at most -146 | TIA phase margin (deg), at least 45 | LO buffer swing (mV), equal drive | LO buffer amplitude error (dB), equal drive |
+|---|---|---|---|---|---|
+| slow_cold_high_vdd | 0.323 | -148.2 | 66.8 | 391 | 0.020 |
+| fast_hot_low_vdd | 0.291 | -148.5 | 97.4 | 334 | 0.020 |
+| slow_devices_fast_rc_cold | 0.252 | -148.6 | 79.5 | 353 | 0.017 |
+| slow_devices_fast_rc_hot | 0.267 | -149.2 | 108.0 | 309 | 0.004 |
+| fast_devices_slow_rc_cold | 0.336 | -146.6 | 63.1 | 391 | 0.042 |
+| fast_devices_slow_rc_hot | 0.375 (missed) | -148.3 | 78.6 | 364 | 0.022 |
+
+The trim step misses once, at fast_devices_slow_rc_hot, where fast switches meet the highest filter RC. That case stays listed in signoff/pending. The noise estimate keeps only 0.6 dB of margin at fast_devices_slow_rc_cold. The LO buffer figures come from lobuf_match, which drives the buffers from equal sources of about 120 mV and is not the swing row's bench. Neither chain nor pdzero runs at the crossings, because one chain run costs 10 to 15 CPU-minutes, so no figure after trim is given for them.
+
+CPU time of each `signoff sim` run in seconds, with signoff's own work and the core's extraction:
+
+| Crossing | trim | noise | tia | lobuf_match |
+|---|---|---|---|---|
+| slow_cold_high_vdd | 165 | 176 | 4 | 27 |
+| fast_hot_low_vdd | 333 | 152 | 4 | 26 |
+| slow_devices_fast_rc_cold | 153 | 162 | 4 | 28 |
+| slow_devices_fast_rc_hot | 339 | 165 | 7 | 25 |
+| fast_devices_slow_rc_cold | 238 | 200 | 4 | 30 |
+| fast_devices_slow_rc_hot | 327 | 187 | 6 | 25 |
+
+The 24 runs took 46.5 CPU-minutes, with the machine shared by other jobs.
+
+## Input level
+
+The input_level deck (see Benches) sweeps the available LO power at 33 GHz and code 15. It sits in benches/crossed.toml, because `signoff sim` runs only the benches that a configuration lists, and no row reads it. These figures come from `make input-level` at commit 48de023, one `signoff sim benches/crossed.toml input_level --corner CORNER --at lo_dbm=LEVEL` per point, on the extracted PPF core.
+
+| LO power (dBm) | fast_hot: input pair Vbc (V) | fast_hot: PPF input (mV) | slow_cold: input pair Vbc (V) | slow_cold: PPF input (mV) |
+|---|---|---|---|---|
+| -3 | 0.180 | 319 | 0.173 | 263 |
+| 0 | 0.247 | 437 | 0.248 | 356 |
+| +3 | 0.340 | 564 | 0.351 | 441 |
+| +6 | 0.465 | 669 | 0.492 | 512 |
+
+Vbc is the largest base-collector voltage of either input pair device over the last 16 periods of 1 ns, and the PPF input is the peak differential amplitude of the fundamental there. At 0 dBm both corners reach 0.25 V, and each 3 dB step above that adds about 0.1 V (0.34 to 0.35 V at +3 dBm, 0.47 to 0.49 V at +6 dBm). Between +3 and +6 dBm the PPF input grows by only 1.5 dB at fast_hot and 1.3 dB at slow_cold, so the input buffer compresses there. Each point took 143 to 183 CPU-seconds, 22.1 CPU-minutes for the eight.
 
 ## CPU time
 
