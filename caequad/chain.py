@@ -17,7 +17,7 @@ BALANCED = 15
 STEP = "1p"
 EVALUATION_NS = (0.6, 1.0)
 SETTLE_NS = 1.5
-WINDOW_NS = 0.5
+WINDOW_NS = 0.25
 THRESHOLD_V = 0.02
 OP_TOLERANCE_V = 1e-6
 OP_NODES = ("v(pd_p)-v(pd_n)", "v(xdut.det_p)-v(xdut.det_n)", "v(xdut.vcm)", "v(xdut.ppf_q_p)-v(xdut.ppf_q_n)")
@@ -260,6 +260,8 @@ class Chain:
         trimmed = self.windows[code]
         print(f"  zero reading at code {zero_code:.2f}{'' if bracketed else ' (extrapolated)'}: phase {zero:+.3f} deg; "
               f"code {code} reads phase {trimmed['phase_deg']:+.3f} deg, amplitude {trimmed['amp_db']:+.3f} dB", flush=True)
+        nearest = sorted(readings, key=lambda key: abs(readings[key]))[:2]
+        figures["settle_zero_deg"] = max(abs(self.windows[key]["drift_v"]) for key in nearest) / v_per_deg
         figures.update({"zero_insitu_deg": abs(zero), "zero_insitu_signed_deg": zero,
                         "trimmed_phase_deg": abs(trimmed["phase_deg"]), "trimmed_phase_signed_deg": trimmed["phase_deg"]})
 

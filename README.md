@@ -130,14 +130,14 @@ You will mostly use two commands. `make run` is the main job. It builds what it 
 
 | Bench | Kind | What it does |
 |---|---|---|
-| chain | command | Whole macro with its coils, two mixer quads and the ADC load, the PPF core extracted from its layout. The LO starts at code 15 at 27 C and 2.5 V at the corner's process, and the pre-trim error is read 0.6 to 1.0 ns later. The tester procedure then trims the die in the same transient: for each reading the code pins change through the tester's 100 ohm drivers with the LO running, and pd_p - pd_n is averaged over whole LO periods from 1.5 to 2.0 ns after the change. The band (28, 30, 32, 33, 34, 36 and 38 GHz) is then evaluated at the corner's supply and temperature with the code held, each frequency from its own operating point. Trim and evaluation share one ngspice process and one mismatch draw, the temperature is set and checked before every analysis, and the first operating point is repeated at the end. It also prints the in-situ detector zero and the trimmed phase at the trim conditions, the settling of each reading (against the 0.5 ns before its window, in LSB and in degrees), the compression of each LO buffer stage and the mixer quads' worst Vbc. |
+| chain | command | Whole macro with its coils, two mixer quads and the ADC load, the PPF core extracted from its layout. The LO starts at code 15 at 27 C and 2.5 V at the corner's process, and the pre-trim error is read 0.6 to 1.0 ns later. The tester procedure then trims the die in the same transient: for each reading the code pins change through the tester's 100 ohm drivers with the LO running, and pd_p - pd_n is averaged over whole LO periods from 1.5 to 1.75 ns after the change. The band (28, 30, 32, 33, 34, 36 and 38 GHz) is then evaluated at the corner's supply and temperature with the code held, each frequency from its own operating point. Trim and evaluation share one ngspice process and one mismatch draw, the temperature is set and checked before every analysis, and the first operating point is repeated at the end. It also prints the in-situ detector zero and the trimmed phase at the trim conditions, the settling of each reading (its change against the 0.25 ns before its window, in LSB and in degrees, the largest of all readings and of the two nearest the zero), the compression of each LO buffer stage and the mixer quads' worst Vbc. |
 | mc | command | The same trim for the 20 mismatch samples. The trimmed code's own reading window gives the IRR, the amplitude error (amp_err_db) and the phase at 33 GHz, and the in-situ zero between the trim's last two readings is the detector_zero figure. |
 | trim | deck | AC at the bias point over codes 0 to 31, phase at the LO buffer bases; prints the largest step at 33 GHz (the row) and at 28 and 38 GHz. |
 | ppf | deck (signoff/ppf.toml) | The PPF core alone between the real input buffer with its coils and the two LO buffers with the PPF output coils and mixer quads; the largest Q trim step at 33 GHz over codes 0 to 31, on the extracted core. |
 | noise | deck | .noise at the bias point at 33 GHz. Each contribution is referred to the carrier at its own node (input buffer and PPF at the LO buffer base, the LO buffer at its output), so the limiting buffers' small-signal gain does not inflate the upstream part. The figure is an estimate. |
 | tia | deck | Loop gain of the TIA's local feedback by Middlebrook's double injection. |
 | lobuf_match | deck | The two LO buffers alone, driven from equal sources on vcm behind 200 ohm with the PPF output coils, loaded by their coils and mixer quads. It prints the I/Q amplitude error at the outputs, the interstage node and the bases, the compression, and the mismatch of the two output tails, for mismatch runs of the buffers alone (`signoff sim ... lobuf_match --samples 20`). No row reads it. |
-| model | command | Fits the Verilog-A model at the corner's supply and temperature from block runs of the same corner (AC of the whole macro at nine codes from 28 to 38 GHz for the filter, a bench of the two LO buffers with their loads for compression, AM-PM and pull, the buffers' own phase shift in the macro at code 16, and two in-context detector readings for gain and zero), runs the compiled model in ngspice, and compares its phase error with the whole macro at codes 0, 8, 16, 24 and 31 at 33 GHz. The whole-macro points come from one transient whose code pins change with the LO running, 1.0 ns a code and 2.0 ns for the two detector codes. It prints the largest difference as agree_deg and fails on a reversed phase order. |
+| model | command | Fits the Verilog-A model at the corner's supply and temperature from block runs of the same corner (AC of the whole macro at nine codes from 28 to 38 GHz for the filter, a bench of the two LO buffers with their loads for compression, AM-PM and pull, the buffers' own phase shift in the macro at code 16, and two in-context detector readings for gain and zero), runs the compiled model in ngspice, and compares its phase error with the whole macro at codes 0, 8, 16, 24 and 31 at 33 GHz. The whole-macro points come from one transient whose code pins change with the LO running, 1.0 ns a code and 1.75 ns for the two detector codes. It prints the largest difference as agree_deg and fails on a reversed phase order. |
 | input_level | deck (benches/crossed.toml) | The input buffer with its tank coils, the extracted PPF core with its output coils and the two LO buffers with their coils and mixer quads, driven at 33 GHz from 100 ohm differential with the available LO power as parameter lo_dbm, at code 15. After 1 ns it prints the largest base-collector voltage of the input pair and the differential amplitude at the PPF input over the last 16 periods. No row reads it. |
 
 ## Layout
