@@ -57,7 +57,7 @@ Each failure met while building caequad, with its cause and the fix. Figures com
 - **Follower collector resistor rang with the pins.** A 1.4 kohm rppd from each follower collector to vcc, meant to keep Vce under 1.45 V, made each follower a common-emitter stage into its own Cbc. The load node overshot about 20 mV on a 150 mV step and settled with a 2.8 ns period (tia_step deck, typical). Both collectors now share one node (col) with a 25 um MIM to vcc, and the differential step currents cancel there.
 - **Loop ringing unmasked at the load node.** Without the 0.5 pF on the load node the booster loop's current overshoot reached the pins, 15 mV on a 150 mV step even with an ideal buffer. A 5 um MIM on each load node filters it. A larger one settles too slowly at slow_hot, a smaller one rings at typical.
 - **Replica sink short of headroom.** With a 10 um replica PMOS the replica sink had 26 to 46 mV below Vdsat at the slow corners. The replica is 40 um and the shift node 70 mV higher.
-- **Readings still settle 0.33 to 1.14 mV off.** With the followers, a full-span step is within 0.80 mV of its final value 1.5 ns later at typical, 0.38 at slow_cold, 1.14 at slow_hot, 0.56 at fast_hot and 0.33 at fast_cold (tia_step deck, schematic), against 0.3 mV. The error is overshoot. Two parts stay with an ideal buffer in place of the followers. The detector's self-heating leaves about 0.27 mV that decays over several nanoseconds (0.1 mV with its self-heating off), and the booster loop rings near 1 GHz, most at slow_hot. Open: damp the booster loop, or read the detector where its self-heating has settled.
+- **Readings still settle 0.33 to 1.14 mV off.** With the followers, a full-span step is within 0.80 mV of its final value 1.5 ns later at typical, 0.38 at slow_cold, 1.14 at slow_hot, 0.56 at fast_hot and 0.33 at fast_cold (tia_step deck, schematic), against 0.3 mV. The error is overshoot. Two parts stay with an ideal buffer in place of the followers. The detector's self-heating leaves about 0.27 mV that decays over several nanoseconds (0.1 mV with its self-heating off), and the booster loop rings near 1 GHz, most at slow_hot. Open: damp the booster loop, or read the detector where its self-heating has settled. In the macro, with 1.5 ns of settling and a 0.5 ns window, the reading drifted by up to 2.8 mV between its window and the 0.5 ns before it after the full-span step (sample 5), and by up to 1.0 mV at the two readings nearest the zero after the secant's large step (typical), about 0.07 degree. The followers were checked against the same bench with 4 ns of settling on the same draw (mixer quads placed ahead of the macro in both, `mc --samples 5` and chain at typical and slow_hot). Every sample kept its code (16, 22, 14, 24 and 9), and the zeros moved from +0.346, +0.528, -0.477, +1.739 and -0.067 degrees to +0.315, +0.589, -0.487, +1.723 and -0.063, at most 0.061 degree. At typical the code stayed 16 and the zero went from +0.099 to +0.123 degree. At slow_hot the code went from 15 back to 16, its other side of the code 15.5 zero (+0.030 to +0.054 degree). The power at typical rose from 47.73 to 49.23 mW. A mismatch sample costs 9 to 11 simulated ns instead of 14 to 28.
 - **Mismatch samples follow the instance set.** Adding MOS devices to the TIA changed the mismatch draw of other blocks and moved sample 2's phase at code 16 by 4 degrees. Early and late windows are compared within one transient, never against an older run of the same sample.
 
 ## LO gain path
@@ -87,7 +87,8 @@ Each failure met while building caequad, with its cause and the fix. Figures com
 - **A repeated operating point failed after a transient.** The transient's save list persists in one ngspice process, so the final operating point lacked its nodes. The benches save those nodes too.
 - **Model bench stopped on a buffer that limits completely.** With the MSB fault the LO buffer bases grew to 183 mV at fast_cold, and the buffers left no amplitude error that the bench could resolve (+0.000 and -0.001 dB at the outputs for 1 dB at the bases). The fit read a slope of -0.000, took it for an inverted error and stopped, so the CI run at commit ba9ff3a could not judge the model fault at that corner, though the other four read 1.41 to 1.53 degrees. A slope under the bench's resolution of 0.002 dB per dB is now taken as that resolution (compression 500), and only a clearly negative slope stops the fit.
 - **Two fault builds raced in the kit's PCell library.** The two faults that patch the layout script build the core at the same time in signoff's copies, and the kit's PCell library writes its preprocessed modules under one fixed name in the temp folder and deletes them afterwards. One build found its file gone and Magic wrote no GDS, so the CI run at commit 4fe9b0b failed on the model fault's build. layout/devices.py now gives each build its own temp folder. Six builds at once failed 4 times in 30 before and never in 30 after.
-- **Breakpoints persist across resume.** A `stop when time > t` stays armed, so a resumed transient stopped at once. Continuing one transient across trim readings was dropped, because a reading still needs about 3 ns for the TIA to settle after a code change.
+- **Breakpoints persist across resume.** A `stop when time > t` stays armed, so a resumed transient stopped at once. Each pause now deletes its own breakpoint by number. A pause set to six digits also fired a fraction of a picosecond before its time after 10 ns, and the slow_hot chain stopped on it. The time is written to twelve digits now.
+- **A fresh transient for every reading.** Each reading re-parsed the circuit, solved a new operating point and restarted the LO, so most of its 3.5 ns was LO start-up. The readings now follow each other in one transient: the code pins are set with `alter` at a pause and the transient resumes, so only the code step settles. The bench change was checked alone first, with 4 ns of settling so that the old TIA's 0.8 ns output pole could not show (`signoff sim signoff/caequad.toml chain --corner typical,slow_hot` and `mc --samples 5`, at a386619 and with the new bench). The five mismatch samples kept their codes (26, 21, 25, 13 and 27), and their in-situ zeros moved from -0.379, +0.536, -0.479, +0.410 and +1.417 degrees to -0.327, +0.451, -0.459, +0.444 and +1.303. At typical the code stayed 16, the zero went from +0.124 to +0.099 degree and the IRR at 33 GHz from 48.98 to 48.97 dB. At slow_hot the zero lies at code 15.5, and the code went from 16 to 15 with the zero from +0.057 to +0.030 degree, amp_imbalance from 0.237 to 0.222 dB and irr_band from 37.29 to 37.73 dB. A reading moved by up to 1.8 mV (sample 5, code 27) and a zero by up to 0.11 degree, both ways, which is about twice the benches' numerical accuracy. Part of it is the slow start-up tail that the old window (3.0 to 3.5 ns after the LO started) still carried, while the new readings end 5.5 to 28 ns after the start.
 - **Amplitude mismatch that no limiting removes.** In the 20-seed run two samples (4 and 5) trim well in phase but keep 0.49 dB of I/Q amplitude error at the outputs (IRR 30.6 and 30.8 dB against 32), with the output stage expanding rather than compressing the error (0.9 times). A limiting pair's output swing is its tail current times its load, so a mismatch between the I and Q output tails passes straight to the outputs. The tail mirrors were halved in length and width to cut their capacitance at 2f, which doubles their current mismatch. Fixed by matching the output tails (see the reference diode entry under LO gain path). In the final CI run the worst sample reads 32.1 dB, set by its detector zero.
 - **Extracted core doubled the CPU time.** With the drawn core's capacitance the whole-macro transient ran 2.5 times slower with ngspice's default Sparse solver (305 s against 119 s for one reading). The whole-macro benches use KLU now, which gives the same reading to six digits. The noise deck keeps Sparse, because KLU breaks .noise.
 - **Bisection took 7 readings.** Every die paid 7 readings of 3.5 ns. The tester now takes secant steps, each held close enough to the middle that a bisection could still finish, so a die near the middle of the range trims in 4 or 5 readings and none takes more than 8.
