@@ -68,7 +68,7 @@ Trim runs at 27 C and 2.5 V at the corner's process, so the slow corners share o
 | caequad_ppf | two-stage RC-CR filter of rsil and cap_cmim (first stage fed RC-CR fashion, second stage staggered) and four 5-bit banks of the trim unit caequad_ppf_unit, drawn as one array per bit and bank, the Q banks on the code pins and the I banks tied at code 15, the middle of the range; each unit is a 1.15 um cap_cmim in series with a 3.5 kohm rppd that a 9 um sg13_hv_nmos switch bridges, so a step turns the Q phase at nearly constant amplitude | none |
 | caequad_lobuf (x2) | pre-stage pair with rppd loads under a common-mode drop resistor and a 267 ohm rppd tail from vcm less a Vbe; cascode output pair with a 350 ohm de-Q resistor across the coils and a 50 ohm rsil between its tail and a mirror, which carries 0.12 V of rppd source degeneration like its reference so that the I and Q tails match; every HBT on an LO node is four instances | about 2.0 + 3.0 mA each |
 | caequad_pd | two Gilbert multipliers with swapped ports and summed collectors, four instances per device; quad drive delayed by 330 ohm wide rppd strips, 200 ohm rppd in each tail and 19 fF at each transconductor base keep the LO outputs' 2f common mode out of the zero | about 1.35 mA |
-| caequad_tia | matched sg13_hv_pmos sources feed the detector collectors; sg13_hv_pmos common-gate devices boosted by an NPN pair carry the difference into 1.5 kohm rppd loads | about 1.7 mA |
+| caequad_tia | matched sg13_hv_pmos sources feed the detector collectors; sg13_hv_pmos common-gate devices boosted by an NPN pair carry the difference into 1.5 kohm rppd loads, which return to a shift node that a PMOS source follower holds a fixed rppd drop below vcc; 64 npn13G2 emitter followers a side at 300 uA drive the pins, which moves the output pole from about 200 to 590 MHz with the ADC's 0.5 pF | about 2.3 mA |
 
 ## Ports
 
@@ -79,7 +79,7 @@ Trim runs at 27 C and 2.5 V at the corner's process, so the slow corners share o
 | ibias | input | 100 uA drawn out of the pin by the bench | gate and drain of the bias cell's sg13_hv_pmos diode, which every block's mirror copies |
 | code4 to code0 | input | 0 or vcc, static | gates of the Q banks' 9 um sg13_hv_nmos trim switches (2 on code0, 32 on code4), with no DC current; binary, code4 is the MSB, code 15 is the balanced filter |
 | i_p, i_n, q_p, q_n | output | at least 250 mV peak differential per phase | collectors of the LO buffer's cascode output devices with a 350 ohm rppd de-Q resistor across each pair, returned to vcc through 310 pH coils at the top level, and tapped by the detector; i_p - i_n leads q_p - q_n by 90 degrees (I = cos, Q = sin) |
-| pd_p, pd_n | output | differential DC, about 5 mV per code near the zero | drains of the TIA's common-gate sg13_hv_pmos devices, each with 1.5 kohm rppd to gnd; to the transceiver's monitor ADC, 0.5 pF per pin |
+| pd_p, pd_n | output | differential DC, about 4.5 mV per code near the zero | emitters of the TIA's output followers, a Vbe below its 1.5 kohm rppd loads; to the transceiver's monitor ADC, 0.5 pF per pin |
 
 The outputs sit at vcc, so the mixer's switching quad must be AC-coupled and bias its own bases at least 0.3 V below its collectors at every corner, as the benches' quad does (0.7 V below its supply through rppd, collectors 0.2 V below). A quad whose bases sit at vcc runs in soft saturation, which inflates its capacitance and its mismatch on the LO nodes.
 
@@ -87,7 +87,7 @@ The coils (spice/coil.spice) sit at the top level, outside the drawn core: one o
 
 ## Trim at test
 
-The tester procedure is `caequad/tester.py`. It reads the detector voltage (the mean of pd_p - pd_n over whole LO periods after 3 ns) at codes 0 and 31 first, and fails when both readings have the same sign, when they differ by less than 20 mV (no LO or a dead detector), or when a reading is not a finite real number (NaN, an infinity or no number at all; numpy scalars of any width are accepted). It then closes in on the sign change by secant steps, each held close enough to the middle of the bracket that a bisection could still finish, so it never takes more than 8 readings in all. A step rounds the estimated zero toward the wider part of the bracket, and goes half a code further where that part spans more than 20 codes, because the reading bends over the code and the chord between the ends overshoots the zero by up to a code. A typical die trims in 4 or 5 readings. It returns the code whose reading has the least magnitude. Trim runs once at 27 C and 2.5 V, and the code is held afterwards across supply and temperature.
+The tester procedure is `caequad/tester.py`. It reads the detector voltage (in the benches, the mean of pd_p - pd_n over whole LO periods from 1.5 to 1.75 ns after the code pins change, with the LO running) at codes 0 and 31 first, and fails when both readings have the same sign, when they differ by less than 20 mV (no LO or a dead detector), or when a reading is not a finite real number (NaN, an infinity or no number at all; numpy scalars of any width are accepted). It then closes in on the sign change by secant steps, each held close enough to the middle of the bracket that a bisection could still finish, so it never takes more than 8 readings in all. A step rounds the estimated zero toward the wider part of the bracket, and goes half a code further where that part spans more than 20 codes, because the reading bends over the code and the chord between the ends overshoots the zero by up to a code. A typical die trims in 4 or 5 readings. It returns the code whose reading has the least magnitude. Trim runs once at 27 C and 2.5 V, and the code is held afterwards across supply and temperature.
 
 ## Using it
 
