@@ -70,6 +70,8 @@ Trim runs at 27 C and 2.5 V at the corner's process, so the slow corners share o
 | caequad_pd | two Gilbert multipliers with swapped ports and summed collectors, four instances per device; quad drive delayed by 330 ohm wide rppd strips, 200 ohm rppd in each tail and 19 fF at each transconductor base keep the LO outputs' 2f common mode out of the zero | about 1.35 mA |
 | caequad_tia | matched sg13_hv_pmos sources feed the detector collectors; sg13_hv_pmos common-gate devices boosted by an NPN pair carry the difference into 1.5 kohm rppd loads, which return to a shift node that a PMOS source follower holds a fixed rppd drop below vcc; 64 npn13G2 emitter followers a side at 300 uA drive the pins, which moves the output pole from about 200 to 590 MHz with the ADC's 0.5 pF | about 2.3 mA |
 
+Every leaf cell is an xschem schematic drawn with wires, the signal path from left to right and the differential halves mirrored, with the reason for each size beside its device. When caequad_bias, caequad_inbuf, caequad_lobuf and caequad_tia were redrawn that way, their netlists were compared line by line before and after, sorted and in order, and matched, apart from the TIA's new output stage, whose devices were appended after the existing ones.
+
 ## Ports
 
 | Port | Direction | Level | Notes |
