@@ -180,31 +180,18 @@ Six crossings outside the locked five are defined in benches/crossed.toml, which
 | fast_devices_slow_rc_cold | ff | bcs | wcs | 2.63 | -40 |
 | fast_devices_slow_rc_hot | ff | bcs | wcs | 2.63 | 85 |
 
-The figures below come from `make crossed` at commit 48de023.
+The figures below come from `make crossed` at commit df0a98b, whose circuits and decks are those of the final CI run, on the extracted PPF core. The 30 runs took 39 minutes of wall time at two jobs, beside the CI run.
 
-| Crossing | trim step (deg), at most 0.35 | noise estimate (dBc/Hz), at most -146 | TIA phase margin (deg), at least 45 | LO buffer swing (mV), equal drive | LO buffer amplitude error (dB), equal drive |
-|---|---|---|---|---|---|
-| slow_cold_high_vdd | 0.323 | -148.2 | 66.8 | 391 | 0.020 |
-| fast_hot_low_vdd | 0.291 | -148.5 | 97.4 | 334 | 0.020 |
-| slow_devices_fast_rc_cold | 0.252 | -148.6 | 79.5 | 353 | 0.017 |
-| slow_devices_fast_rc_hot | 0.267 | -149.2 | 108.0 | 309 | 0.004 |
-| fast_devices_slow_rc_cold | 0.336 | -146.6 | 63.1 | 391 | 0.042 |
-| fast_devices_slow_rc_hot | 0.375 (missed) | -148.3 | 78.6 | 364 | 0.022 |
+| Crossing | trim step (deg), at most 0.35 | noise estimate (dBc/Hz), at most -146 | TIA phase margin (deg), at least 45 | TIA full-span step, error 1.5 ns later (mV) | LO buffer swing (mV), equal drive | LO buffer amplitude error (dB), equal drive |
+|---|---|---|---|---|---|---|
+| slow_cold_high_vdd | 0.323 | -148.2 | 75.1 | 0.32 | 391 | 0.020 |
+| fast_hot_low_vdd | 0.291 | -148.5 | 101.7 | 0.57 | 334 | 0.020 |
+| slow_devices_fast_rc_cold | 0.252 | -148.6 | 88.1 | 0.40 | 352 | 0.017 |
+| slow_devices_fast_rc_hot | 0.267 | -149.2 | 109.0 | 3.03 | 309 | 0.004 |
+| fast_devices_slow_rc_cold | 0.336 | -146.6 | 71.7 | 0.32 | 391 | 0.042 |
+| fast_devices_slow_rc_hot | 0.375 (missed) | -148.3 | 86.2 | 1.04 | 364 | 0.022 |
 
-The trim step misses once, at fast_devices_slow_rc_hot, where fast switches meet the highest filter RC. That case stays listed in signoff/pending. The noise estimate keeps only 0.6 dB of margin at fast_devices_slow_rc_cold. The LO buffer figures come from lobuf_match, which drives the buffers from equal sources of about 120 mV and is not the swing row's bench. Neither chain nor pdzero runs at the crossings, because one chain run costs 10 to 15 CPU-minutes, so no figure after trim is given for them.
-
-CPU time of each `signoff sim` run in seconds, with signoff's own work and the core's extraction:
-
-| Crossing | trim | noise | tia | lobuf_match |
-|---|---|---|---|---|
-| slow_cold_high_vdd | 165 | 176 | 4 | 27 |
-| fast_hot_low_vdd | 333 | 152 | 4 | 26 |
-| slow_devices_fast_rc_cold | 153 | 162 | 4 | 28 |
-| slow_devices_fast_rc_hot | 339 | 165 | 7 | 25 |
-| fast_devices_slow_rc_cold | 238 | 200 | 4 | 30 |
-| fast_devices_slow_rc_hot | 327 | 187 | 6 | 25 |
-
-The 24 runs took 46.5 CPU-minutes, with the machine shared by other jobs.
+The trim step misses once, at fast_devices_slow_rc_hot, where fast switches meet the highest filter RC. That case stays listed in signoff/pending. The noise estimate keeps only 0.6 dB of margin at fast_devices_slow_rc_cold. The TIA step (tia_step deck, 150 mV differential from the detector's current) settles within 0.32 to 1.04 mV at five crossings, but at slow_devices_fast_rc_hot it is still 3.0 mV (about 0.2 degree) off 1.5 ns later with only 0.25 mV of overshoot, so there the reading creeps toward its final value. No row reads that deck, and the mismatch run at typical is not affected. The LO buffer figures come from lobuf_match, which drives the buffers from equal sources of about 120 mV and is not the swing row's bench. chain does not run at the crossings, because one chain run costs about 15 CPU-minutes, so no figure after trim is given for them.
 
 ## Input level
 
