@@ -191,7 +191,7 @@ The figures below come from `make crossed` at commit df0a98b, whose circuits and
 | fast_devices_slow_rc_cold | 0.336 | -146.6 | 71.7 | 0.32 | 391 | 0.042 |
 | fast_devices_slow_rc_hot | 0.375 (missed) | -148.3 | 86.2 | 1.04 | 364 | 0.022 |
 
-The trim step misses once, at fast_devices_slow_rc_hot, where fast switches meet the highest filter RC. That case stays listed in signoff/pending. The noise estimate keeps only 0.6 dB of margin at fast_devices_slow_rc_cold. The TIA step (tia_step deck, 150 mV differential from the detector's current) settles within 0.32 to 1.04 mV at five crossings, but at slow_devices_fast_rc_hot it is still 3.0 mV (about 0.2 degree) off 1.5 ns later with only 0.25 mV of overshoot, so there the reading creeps toward its final value. No row reads that deck, and the mismatch run at typical is not affected. The LO buffer figures come from lobuf_match, which drives the buffers from equal sources of about 120 mV and is not the swing row's bench. chain does not run at the crossings, because one chain run costs about 15 CPU-minutes, so no figure after trim is given for them.
+The trim step misses once, at fast_devices_slow_rc_hot, where fast switches meet the highest filter RC. That case stays listed in signoff/pending. The noise estimate keeps only 0.6 dB of margin at fast_devices_slow_rc_cold. The TIA step (tia_step deck, 150 mV differential from the detector's current) settles within 0.32 to 1.04 mV at five crossings, but at slow_devices_fast_rc_hot it is still 3.0 mV (about 0.2 degree) off 1.5 ns later with only 0.25 mV of overshoot, so there the reading creeps toward its final value. Readings are taken only at the trim conditions (27 C and 2.5 V), so a trimmed die never reads its detector there, and no row reads that deck. The LO buffer figures come from lobuf_match, which drives the buffers from equal sources of about 120 mV and is not the swing row's bench. chain does not run at the crossings, because one chain run costs about 15 CPU-minutes, so no figure after trim is given for them.
 
 ## Input level
 
