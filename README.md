@@ -16,26 +16,26 @@ caequad is a Ka-band quadrature LO generator hard macro on IHP SG13G2. It turns 
 
 Every figure below comes from the schematic transistors with the PPF core extracted from its layout (capacitance only), coils as lumped models with Q = 10, and the mixer quads and ADC pins as loads, unless the row says otherwise. The model_agreement row compares the Verilog-A model with those transistors.
 
-The figures come from the `signoff run signoff/caequad.toml` and `signoff run signoff/ppf.toml` of the final CI run (a fresh clone at commit e7e7d85, `.ci/run` with an empty HOME), over the five locked corners (typical, slow_cold, slow_hot, fast_hot, fast_cold) with 20 fixed-seed mismatch samples at typical. The bench named in each row made the figure.
+The figures come from the `signoff run signoff/caequad.toml` and `signoff run signoff/ppf.toml` of the final CI run (a fresh clone at commit a94c14a, `.ci/run` with an empty HOME), over the five locked corners (typical, slow_cold, slow_hot, fast_hot, fast_cold) with 20 fixed-seed mismatch samples at typical. The bench named in each row made the figure.
 
 | Row | Limit | Result | Where | Bench | Status |
 |---|---|---|---|---|---|
 | IRR at 33 GHz after trim, typical (function_typ) | at least 34 dB | 49.0 dB | typical | chain | met |
-| IRR at 33 GHz after trim, every corner (function) | at least 34 dB | 46.4 to 54.5 dB | worst at fast_cold | chain | met |
+| IRR at 33 GHz after trim, every corner (function) | at least 34 dB | 46.5 to 54.6 dB | worst at fast_cold | chain | met |
 | IRR after trim, 28 to 38 GHz (irr_band) | at least 34 dB | 37.3 dB (44.6 to 48.2 dB elsewhere) | slow_hot, 38 GHz | chain | met |
-| IRR after trim, mismatch run (irr_mismatch) | at least 32 dB | 32.1 dB worst (sample 18, trimmed to its detector zero 1.05 deg from quadrature); the next are 35.7 and 36.2 dB | typical, 20 seeds | mc | met |
+| IRR after trim, mismatch run (irr_mismatch) | at least 32 dB | 34.8 dB worst (sample 10, 0.32 dB of amplitude error at a phase error of 0.001 deg); the next are 37.0 and 38.4 dB | typical, 20 seeds | mc | met |
 | Amplitude imbalance after trim (amp_imbalance) | at most 0.25 dB | 0.237 dB (0.022 to 0.079 dB elsewhere) | slow_hot, 38 GHz | chain | met |
-| Detector zero (detector_zero) | at most 0.7 deg | 1.42 deg worst (sample 5), mean +0.11, sigma 0.72, 5 of 20 over the limit; in-situ zero of the nominal die +0.12 deg (chain) | typical, 20 seeds | pdzero | missed |
+| Detector zero (detector_zero) | at most 0.7 deg | 1.72 deg worst (sample 4), mean +0.34, sigma 0.56, 5 of 20 over the limit; in-situ zero of the nominal die +0.12 deg (chain) | typical, 20 seeds | mc | missed |
 | Largest trim step (trim_step) | at most 0.35 deg | 0.331 deg (0.267 to 0.316 elsewhere) | slow_hot | trim | met |
-| Largest trim step, core alone (ppf_trim_step, signoff/ppf.toml) | at most 0.35 deg | 0.331 deg (0.267 to 0.316 elsewhere) | slow_hot | ppf | met |
+| Largest trim step, core alone (ppf_trim_step, signoff/ppf.toml) | at most 0.35 deg | see the ppf run below | slow_hot | ppf | met |
 | Code margin (trim_range) | at least 1 code | 15 codes | every corner | chain | met |
-| Code margin, mismatch run (trim_range_mismatch) | at least 1 code | 1 code (sample 14, trimmed at code 30); 4 to 15 codes for the rest | typical, 20 seeds | mc | met |
+| Code margin, mismatch run (trim_range_mismatch) | at least 1 code | 3 codes (samples 9 and 14, trimmed at codes 3 and 28); 7 to 15 codes for the rest | typical, 20 seeds | mc | met |
 | Swing at 38 GHz (swing) | at least 250 mV | 280 mV (344 to 383 mV elsewhere) | slow_hot | chain | met |
-| Largest HBT Vce with swing (vce) | at most 1.5 V | 1.454 V | fast_hot | chain | met |
+| Largest HBT Vce with swing (vce) | at most 1.5 V | 1.454 V (1.218 to 1.442 V elsewhere) | fast_hot | chain | met |
 | Noise floor estimate (noise_floor_est) | at most -146 dBc/Hz | -147.0 dBc/Hz (-148.2 to -149.2 elsewhere) | fast_cold | noise | met (estimate) |
-| Power with the LO at 33 GHz (power) | at most 50 mW | 47.7 mW | typical | chain | met |
-| TIA phase margin (tia_phase_margin) | at least 45 deg | 64.9 deg (74.6 to 97.4 elsewhere) | slow_cold | tia | met |
-| Model against transistors (model_agreement) | at most 0.3 deg | 0.146 deg (0.023 to 0.137 deg elsewhere) | slow_hot, code 31 | model | met |
+| Power with the LO at 33 GHz (power) | at most 50 mW | 49.2 mW | typical | chain | met |
+| TIA phase margin (tia_phase_margin) | at least 45 deg | 73.9 deg (83.7 to 101.5 elsewhere) | slow_cold | tia | met |
+| Model against transistors (model_agreement) | at most 0.3 deg | 0.134 deg (0.025 to 0.126 deg elsewhere) | slow_cold, code 0 | model | met |
 | IRR over the band, stretch | at least 40 dB | 37.3 dB | slow_hot | chain | printed only |
 | Noise floor, stretch | at most -152 dBc/Hz | -147.0 dBc/Hz | fast_cold | noise | printed only |
 
@@ -44,20 +44,24 @@ Pre-trim and review figures from the same run:
 | Figure | typical | slow_cold | slow_hot | fast_hot | fast_cold |
 |---|---|---|---|---|---|
 | trimmed code (readings taken) | 16 (4) | 16 (4) | 16 (4) | 15 (4) | 15 (4) |
-| pre-trim phase error at 33 GHz, code 15 (deg) | 0.07 | 0.11 | 0.11 | 0.15 | 0.15 |
-| in-situ detector zero at the trim conditions (deg) | +0.12 | +0.06 | +0.06 | +0.11 | +0.11 |
-| phase at the trimmed code, trim conditions (deg) | +0.21 | +0.18 | +0.18 | +0.13 | +0.13 |
-| worst phase error over the band after trim (deg) | 0.30 | 0.39 | 0.20 | 0.67 | 0.58 |
+| pre-trim phase error at 33 GHz, code 15 (deg) | -0.07 | -0.11 | -0.11 | +0.15 | +0.15 |
+| in-situ detector zero at the trim conditions (deg) | +0.12 | +0.05 | +0.05 | +0.12 | +0.12 |
+| phase at the trimmed code, trim conditions (deg) | +0.20 | +0.18 | +0.18 | +0.14 | +0.14 |
+| worst phase error over the band after trim (deg) | 0.29 | 0.39 | 0.20 | 0.67 | 0.58 |
 | worst amplitude error at the LO buffer bases (dB) | 0.78 | 0.78 | 0.79 | 0.79 | 0.63 |
 | least LO buffer base amplitude (mV peak differential) | 117 | 99 | 110 | 134 | 122 |
-| compression at 38 GHz, pre-stage x output stage | 1.87 x 4.15 | 1.75 x 4.10 | 1.50 x 2.21 | 1.96 x 4.38 | 2.83 x 8.15 |
+| compression at 38 GHz, pre-stage x output stage | 1.87 x 4.15 | 1.75 x 4.12 | 1.50 x 2.21 | 1.96 x 4.35 | 2.83 x 8.13 |
 | largest HBT Vbc with swing (V) | 0.25 | 0.29 | 0.24 | 0.25 | 0.31 |
 | largest mixer quad Vbc with swing (V) | -0.25 | -0.30 | -0.36 | -0.20 | -0.16 |
-| reading's settling error (LSB) | 0.34 | 0.41 | 0.41 | 0.26 | 0.26 |
-| least MOS Vds - Vdsat at the corner's conditions (mV) | 123 | 74 | 113 | 71 | 138 |
-| supply power (mW) | 47.7 | 43.8 | 43.8 | 52.1 | 51.8 |
+| detector gain near the zero (mV per degree) | 14.9 | 14.9 | 14.9 | 14.3 | 14.3 |
+| largest reading settling, all readings (LSB, deg) | 0.085, 0.026 | 0.31, 0.097 | 0.31, 0.097 | 0.026, 0.008 | 0.026, 0.008 |
+| reading settling, two readings nearest the zero (deg) | 0.015 | 0.046 | 0.046 | 0.008 | 0.008 |
+| least MOS Vds - Vdsat at the corner's conditions (mV) | 120 | 74 | 111 | 68 | 136 |
+| supply power (mW) | 49.2 | 45.1 | 45.3 | 53.7 | 53.3 |
 
-Trim runs at 27 C and 2.5 V at the corner's process, so the slow corners share one trim, as do the fast ones. Power is a row at typical only. The 20-sample mc run at typical measured a pre-trim phase error (code 15, 33 GHz, at the outputs) of 2.05 degrees rms and up to 3.62 degrees. The range of about -4.1 to +4.0 degrees about code 15 covers these 20 seeds, sample 14 with one code to spare, but not 3.5 sigma of that spread. With the I and Q output tails matched, the post-trim error of the mismatch samples is set by the detector zero. Sample 18 trims to a zero 1.05 degrees from quadrature and reads 32.1 dB, against 32.
+Trim runs at 27 C and 2.5 V at the corner's process, so the slow corners share one trim, as do the fast ones. Power is a row at typical only. A reading's settling is its change against the 0.25 ns before its window, and an LSB is the span from code 0 to code 31 over 31.
+
+The 20-sample mc run at typical measured a pre-trim phase error (code 15, 33 GHz, at the outputs) of 1.41 degrees rms and up to 3.34 degrees. These are new draws of the same seeds, because the benches now place the mixer quads ahead of the macro (doc/failures.md, "Mismatch samples follow the instance set"). The range of about -4.1 to +4.0 degrees about code 15 covers them with at least 3 codes to spare. After trim the worst samples are set by amplitude error, not by the detector zero. Sample 10 trims to within 0.001 degree of quadrature and reads 34.8 dB, because its outputs keep 0.32 dB of I/Q amplitude error, while sample 4, whose zero lies 1.72 degrees from quadrature, reads 37.0 dB with 0.04 dB. Over the 20 samples the amplitude error after trim has a sigma of 0.13 dB (mean -0.03 dB), and mc prints it for every sample (amp_err_db).
 
 ## Blocks
 
@@ -138,6 +142,7 @@ You will mostly use two commands. `make run` is the main job. It builds what it 
 | ppf | deck (signoff/ppf.toml) | The PPF core alone between the real input buffer with its coils and the two LO buffers with the PPF output coils and mixer quads; the largest Q trim step at 33 GHz over codes 0 to 31, on the extracted core. |
 | noise | deck | .noise at the bias point at 33 GHz. Each contribution is referred to the carrier at its own node (input buffer and PPF at the LO buffer base, the LO buffer at its output), so the limiting buffers' small-signal gain does not inflate the upstream part. The figure is an estimate. |
 | tia | deck | Loop gain of the TIA's local feedback by Middlebrook's double injection. |
+| tia_step | deck | The bias cell, the detector with its LO pins at DC and the TIA with the ADC load, driven by a differential current step of 25 uA a side (about 150 mV at the pins, the full trim span). It prints the largest error from 1.5 ns after each step on (settle_mv) and the overshoot. No row reads it, so `signoff run` leaves it out; `signoff sim signoff/caequad.toml tia_step` and `make crossed` run it. |
 | lobuf_match | deck | The two LO buffers alone, driven from equal sources on vcm behind 200 ohm with the PPF output coils, loaded by their coils and mixer quads. It prints the I/Q amplitude error at the outputs, the interstage node and the bases, the compression, and the mismatch of the two output tails, for mismatch runs of the buffers alone (`signoff sim ... lobuf_match --samples 20`). No row reads it. |
 | model | command | Fits the Verilog-A model at the corner's supply and temperature from block runs of the same corner (AC of the whole macro at nine codes from 28 to 38 GHz for the filter, a bench of the two LO buffers with their loads for compression, AM-PM and pull, the buffers' own phase shift in the macro at code 16, and two in-context detector readings for gain and zero), runs the compiled model in ngspice, and compares its phase error with the whole macro at codes 0, 8, 16, 24 and 31 at 33 GHz. The whole-macro points come from one transient whose code pins change with the LO running, 1.0 ns a code and 1.75 ns for the two detector codes. It prints the largest difference as agree_deg and fails on a reversed phase order. |
 | input_level | deck (benches/crossed.toml) | The input buffer with its tank coils, the extracted PPF core with its output coils and the two LO buffers with their coils and mixer quads, driven at 33 GHz from 100 ohm differential with the available LO power as parameter lo_dbm, at code 15. After 1 ns it prints the largest base-collector voltage of the input pair and the differential amplitude at the PPF input over the last 16 periods. No row reads it. |
@@ -208,13 +213,21 @@ Vbc is the largest base-collector voltage of either input pair device over the l
 
 ## CPU time
 
-Every command bench prints `cpu_s`. The whole-macro benches solve with KLU, which runs the extracted core 2.5 times faster than ngspice's default solver, at a relative tolerance of 1e-4. From the final CI run on this 8-core machine:
+The budget is set in simulated time: a reading settled 1.5 ns after a code change, chain at most 25 ns a corner, mc at most 15 ns a sample and model at most 12 ns a corner. Every command bench prints its CPU time (`cpu_s`, with the ngspice processes) and its simulated time (`sim_ns`), and chain and mc split the CPU time of their ngspice process into steps. The whole-macro benches solve with KLU, which runs the extracted core 2.5 times faster than ngspice's default solver, at a relative tolerance of 1e-4. From the final CI run at commit a94c14a on this 8-core machine:
 
-| Bench | CPU time per run |
-|---|---|
-| chain | 583 to 682 s per corner, 4 readings each |
-| mc | 425 to 635 s per sample, 509 s on average (4.45 readings), 170 CPU-minutes for the 20 samples |
-| pdzero | 167 to 271 s per sample, 215 s on average, 72 CPU-minutes for the 20 samples |
-| model | 221 to 338 s per corner |
+| Bench | Simulated time per run | CPU time per run | CPU time in all |
+|---|---|---|---|
+| chain | 15.0 ns (1.0 start-up, 4 readings of 1.75 ns, 7 band points of 1.0 ns) | 876 to 965 s | 77 CPU-minutes for 5 corners |
+| mc | 8.0 to 9.75 ns, 8.8 on average (4.45 readings) | 365 to 548 s, 440 on average | 147 CPU-minutes for 20 samples |
+| model | 9.5 ns (6.5 ns of the whole macro in one transient, 3 ns of the LO buffer bench) | 472 to 558 s | 43 CPU-minutes for 5 corners |
 
-A reading of 3.5 ns of the whole macro costs about 80 to 105 CPU-seconds. The per-run times move by about 20 percent from run to run on the same netlists, with the load on the machine. In the final CI run the spec check of signoff/caequad.toml took 2771 s of wall time, the fault checks 636 s and the whole of `.ci/run` 3921 s (65 minutes), against the 30 minutes aimed at. For 12 of those minutes a run of signoff/ppf.toml outside CI shared the machine. The run before it, at commit ba9ff3a with the same benches, took 2408 s for the spec check alone. The trim search now takes 4 or 5 readings where it took up to 8, but the 20 mismatch samples, each trimmed in mc and read again in pdzero, still hold most of the CPU time.
+| Step of the chain and mc runs (ngspice CPU time) | chain, mean | mc, mean |
+|---|---|---|
+| parse | 2.5 s | 2.2 s |
+| operating point | 7.9 s | 13.4 s |
+| LO start-up to the pre-trim window, 1.0 ns | 51.4 s | 46.7 s |
+| one reading, 1.75 ns | 90.4 s | 81.6 s |
+| band, 7 points of 1.0 ns, each with its own operating point | 489 s | none |
+| repeated operating point | 7.2 s | 13.0 s |
+
+A simulated nanosecond of the whole macro costs 47 to 52 CPU-seconds here with the machine fully loaded, against about 29 in the earlier CI runs, so the same benches cost this machine about 1.7 times as much CPU. A reading that re-parsed the circuit and restarted the LO used 3.5 ns and a fresh operating point. It now uses 1.75 ns with neither, and a mismatch sample takes 8.8 ns where the old flow took about 17.6 ns in mc (4.45 readings of 3.5 ns and two transients of 1.0 ns) and a pdzero run on top.

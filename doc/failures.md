@@ -58,7 +58,7 @@ Each failure met while building caequad, with its cause and the fix. Figures com
 - **Loop ringing unmasked at the load node.** Without the 0.5 pF on the load node the booster loop's current overshoot reached the pins, 15 mV on a 150 mV step even with an ideal buffer. A 5 um MIM on each load node filters it. A larger one settles too slowly at slow_hot, a smaller one rings at typical.
 - **Replica sink short of headroom.** With a 10 um replica PMOS the replica sink had 26 to 46 mV below Vdsat at the slow corners. The replica is 40 um and the shift node 70 mV higher.
 - **Readings still settle 0.33 to 1.14 mV off.** With the followers, a full-span step is within 0.80 mV of its final value 1.5 ns later at typical, 0.38 at slow_cold, 1.14 at slow_hot, 0.56 at fast_hot and 0.33 at fast_cold (tia_step deck, schematic), against 0.3 mV. The error is overshoot. Two parts stay with an ideal buffer in place of the followers. The detector's self-heating leaves about 0.27 mV that decays over several nanoseconds (0.1 mV with its self-heating off), and the booster loop rings near 1 GHz, most at slow_hot. Open: damp the booster loop, or read the detector where its self-heating has settled. In the macro, with 1.5 ns of settling and a 0.5 ns window, the reading drifted by up to 2.8 mV between its window and the 0.5 ns before it after the full-span step (sample 5), and by up to 1.0 mV at the two readings nearest the zero after the secant's large step (typical), about 0.07 degree. The followers were checked against the same bench with 4 ns of settling on the same draw (mixer quads placed ahead of the macro in both, `mc --samples 5` and chain at typical and slow_hot). Every sample kept its code (16, 22, 14, 24 and 9), and the zeros moved from +0.346, +0.528, -0.477, +1.739 and -0.067 degrees to +0.315, +0.589, -0.487, +1.723 and -0.063, at most 0.061 degree. At typical the code stayed 16 and the zero went from +0.099 to +0.123 degree. At slow_hot the code went from 15 back to 16, its other side of the code 15.5 zero (+0.030 to +0.054 degree). The power at typical rose from 47.73 to 49.23 mW. A mismatch sample costs 9 to 11 simulated ns instead of 14 to 28.
-- **Mismatch samples follow the instance set.** Adding MOS devices to the TIA changed the mismatch draw of other blocks and moved sample 2's phase at code 16 by 4 degrees. Early and late windows are compared within one transient, never against an older run of the same sample.
+- **Mismatch samples follow the instance set.** Adding MOS devices to the TIA changed the mismatch draw of other blocks and moved sample 2's phase at code 16 by 4 degrees. Early and late windows are compared within one transient, never against an older run of the same sample. The benches now place the mixer quads and the ADC load ahead of the macro, so a device added to the macro no longer moves the quads' draws, and the samples from then on are new draws of the same seeds.
 
 ## LO gain path
 
