@@ -63,16 +63,22 @@ rcode2 drive2 code2 100
 rcode1 drive1 code1 100
 rcode0 drive0 code0 100
 
-* Mixer quads and monitor ADC. They come before the macro because ngspice draws mismatch in parse order,
-* so a device added to the macro would otherwise change the quads' draw of every sample.
-xmixer_i vload 0 i_p i_n caequad_mixer_quad
+{circuit}.end
+"""
+
+# Mixer quads and monitor ADC
+LOADS = """xmixer_i vload 0 i_p i_n caequad_mixer_quad
 xmixer_q vload 0 q_p q_n caequad_mixer_quad
 cadc_p pd_p 0 0.5p
 cadc_n pd_n 0 0.5p
-
-xdut vcc 0 lo_p lo_n ibias code4 code3 code2 code1 code0 i_p i_n q_p q_n pd_p pd_n caequad
-.end
 """
+
+MACRO = """xdut vcc 0 lo_p lo_n ibias code4 code3 code2 code1 code0 i_p i_n q_p q_n pd_p pd_n caequad
+"""
+
+# ngspice draws mismatch in parse order, so the loads come first: a device added to the macro then leaves
+# the quads' draw of every sample as it was.
+CIRCUIT = LOADS + "\n" + MACRO
 
 
 def bits(code):
@@ -85,7 +91,7 @@ class Chain:
         self.corner_vdd = float(os.environ["SIGNOFF_VDD"])
         self.corner_temp = float(os.environ["SIGNOFF_TEMP"])
         deck = self.folder / "chain.sp"
-        deck.write_text(DECK.format(header=header, cells=cells, root=ROOT, vsup=TRIM_VDD))
+        deck.write_text(DECK.format(header=header, cells=cells, root=ROOT, vsup=TRIM_VDD, circuit=CIRCUIT))
         table = netlist.read(cells, ROOT / "spice/caequad.spice")
         top = ["vcc", "0", "lo_p", "lo_n", "ibias", "code4", "code3", "code2", "code1", "code0",
                "i_p", "i_n", "q_p", "q_n", "pd_p", "pd_n"]

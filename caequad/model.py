@@ -13,7 +13,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from . import command, measure
-from .chain import DECK, SETTLE_NS, WINDOW_NS, bits
+from .chain import DECK, LOADS, MACRO, SETTLE_NS, WINDOW_NS, bits
 from .spice import FATAL, Simulator, SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -383,7 +383,9 @@ class Bench:
         self.corner = os.environ["SIGNOFF_CORNER"]
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.temp = float(os.environ["SIGNOFF_TEMP"])
-        text = DECK.format(header=header, cells=cells, root=ROOT, vsup=self.vdd)
+        # Corner runs draw no mismatch. With the loads after the macro the operating point at fast_hot converges
+        # with the MSB fault, where the other order fails in gmin and source stepping.
+        text = DECK.format(header=header, cells=cells, root=ROOT, vsup=self.vdd, circuit=MACRO + "\n" + LOADS)
         for plain, with_ac in AC_DECK_SOURCES:
             plain, with_ac = plain.replace("{{", "{").replace("}}", "}"), with_ac.replace("{{", "{").replace("}}", "}")
             if text.count(plain) != 1:
