@@ -90,6 +90,7 @@ Each failure met while building caequad, with its cause and the fix. Figures com
 - **Breakpoints persist across resume.** A `stop when time > t` stays armed, so a resumed transient stopped at once. Each pause now deletes its own breakpoint by number. A pause set to six digits also fired a fraction of a picosecond before its time after 10 ns, and the slow_hot chain stopped on it. The time is written to twelve digits now.
 - **A fresh transient for every reading.** Each reading re-parsed the circuit, solved a new operating point and restarted the LO, so most of its 3.5 ns was LO start-up. The readings now follow each other in one transient: the code pins are set with `alter` at a pause and the transient resumes, so only the code step settles. The bench change was checked alone first, with 4 ns of settling so that the old TIA's 0.8 ns output pole could not show (`signoff sim signoff/caequad.toml chain --corner typical,slow_hot` and `mc --samples 5`, at a386619 and with the new bench). The five mismatch samples kept their codes (26, 21, 25, 13 and 27), and their in-situ zeros moved from -0.379, +0.536, -0.479, +0.410 and +1.417 degrees to -0.327, +0.451, -0.459, +0.444 and +1.303. At typical the code stayed 16, the zero went from +0.124 to +0.099 degree and the IRR at 33 GHz from 48.98 to 48.97 dB. At slow_hot the zero lies at code 15.5, and the code went from 16 to 15 with the zero from +0.057 to +0.030 degree, amp_imbalance from 0.237 to 0.222 dB and irr_band from 37.29 to 37.73 dB. A reading moved by up to 1.8 mV (sample 5, code 27) and a zero by up to 0.11 degree, both ways, which is about twice the benches' numerical accuracy. Part of it is the slow start-up tail that the old window (3.0 to 3.5 ns after the LO started) still carried, while the new readings end 5.5 to 28 ns after the start.
 - **Amplitude mismatch that no limiting removes.** In the 20-seed run two samples (4 and 5) trim well in phase but keep 0.49 dB of I/Q amplitude error at the outputs (IRR 30.6 and 30.8 dB against 32), with the output stage expanding rather than compressing the error (0.9 times). A limiting pair's output swing is its tail current times its load, so a mismatch between the I and Q output tails passes straight to the outputs. The tail mirrors were halved in length and width to cut their capacitance at 2f, which doubles their current mismatch. Fixed by matching the output tails (see the reference diode entry under LO gain path). In the final CI run the worst sample reads 32.1 dB, set by its detector zero.
+- **Faulted macro without an operating point at fast_hot.** In the CI run at commit a94c14a the model fault's run at fast_hot stopped on its first AC analysis: dynamic and true gmin stepping, source stepping and the transient operating point all failed (node voltages NaN, the HBT self-heating limiter fed a NaN), so signoff could not count the fault as caught although the other four corners read 1.24 to 1.53 degrees. The same deck converged at 27 C, and a DC sweep of temperature from 27 to 85 C reached the same point as the clean macro, so the operating point exists and Newton's start at 85 C is what fails. It converged at once with the mixer quads placed after the macro, the order the benches used before the quads moved ahead for the mismatch draw. The model bench runs only at the corners, where nothing is drawn, so it now builds its deck in that order. A run of the model with the MSB fault at all five corners and operating points of the clean macro at fast_hot, codes 0 and 31, converged in that order.
 - **Extracted core doubled the CPU time.** With the drawn core's capacitance the whole-macro transient ran 2.5 times slower with ngspice's default Sparse solver (305 s against 119 s for one reading). The whole-macro benches use KLU now, which gives the same reading to six digits. The noise deck keeps Sparse, because KLU breaks .noise.
 - **Bisection took 7 readings.** Every die paid 7 readings of 3.5 ns. The tester now takes secant steps, each held close enough to the middle that a bisection could still finish, so a die near the middle of the range trims in 4 or 5 readings and none takes more than 8.
 - **Secant steps that landed on the wide side.** The detector's reading bends over the code (about -0.016 mV per code squared), so the chord between the ends puts the zero up to a code too high. A step that landed just past a zero near one end left a bracket toward the other end wider than the readings left could bisect, and the next step was clamped to the middle and wasted. fast_cold and fast_hot took 8 readings, and the mc samples 5.6 on average. A step now rounds the estimate toward the wider part of the bracket, and goes half a code further where that part spans more than 20 codes. This was replayed offline on curves fitted to the 24 trims of the CI run at commit 94bdd5e. The 19 samples that trimmed take 87 readings instead of 106 (4.6 on average), the five corners take 20 instead of 30, none takes more than 5, and every die ends on the same code.
