@@ -35,7 +35,7 @@ The figures come from the `signoff run signoff/caequad.toml` and `signoff run si
 | Noise floor estimate (noise_floor_est) | at most -146 dBc/Hz | -147.0 dBc/Hz (-148.2 to -149.2 elsewhere) | fast_cold | noise | met (estimate) |
 | Power with the LO at 33 GHz (power) | at most 50 mW | 49.2 mW | typical | chain | met |
 | TIA phase margin (tia_phase_margin) | at least 45 deg | 73.9 deg (83.7 to 101.5 elsewhere) | slow_cold | tia | met |
-| Model against transistors (model_agreement) | at most 0.3 deg | 0.134 deg (0.025 to 0.126 deg elsewhere) | slow_cold, code 0 | model | met |
+| Model against transistors (model_agreement) | at most 0.3 deg | 0.138 deg (0.022 to 0.129 deg elsewhere; the run at a94c14a read 0.134 and 0.025 to 0.126) | slow_cold | model | met |
 | IRR over the band, stretch | at least 40 dB | 37.3 dB | slow_hot | chain | printed only |
 | Noise floor, stretch | at most -152 dBc/Hz | -147.0 dBc/Hz | fast_cold | noise | printed only |
 
