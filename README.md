@@ -16,7 +16,7 @@ caequad is a Ka-band quadrature LO generator hard macro on IHP SG13G2. It turns 
 
 Every figure below comes from the schematic transistors with the PPF core extracted from its layout (capacitance only), coils as lumped models with Q = 10, and the mixer quads and ADC pins as loads, unless the row says otherwise. The model_agreement row compares the Verilog-A model with those transistors.
 
-The figures come from the `signoff run signoff/caequad.toml` and `signoff run signoff/ppf.toml` of the final CI run (a fresh clone at commit a94c14a, `.ci/run` with an empty HOME), over the five locked corners (typical, slow_cold, slow_hot, fast_hot, fast_cold) with 20 fixed-seed mismatch samples at typical. The bench named in each row made the figure.
+The figures come from two CI runs, each `.ci/run` in a fresh clone with an empty HOME, over the five locked corners (typical, slow_cold, slow_hot, fast_hot, fast_cold) with 20 fixed-seed mismatch samples at typical. The run at commit a94c14a made the figures below, and its fault check failed on the model fault (doc/failures.md, "Faulted macro without an operating point at fast_hot"). The final run, at commit e7097d2, repeated the chain, mc, trim, noise and tia figures exactly, read model_agreement again after the model bench's fix, caught all three planted faults of signoff/caequad.toml (SIGNOFF OPEN, with detector_zero the one open item) and ran signoff/ppf.toml. The bench named in each row made the figure.
 
 | Row | Limit | Result | Where | Bench | Status |
 |---|---|---|---|---|---|
@@ -27,7 +27,7 @@ The figures come from the `signoff run signoff/caequad.toml` and `signoff run si
 | Amplitude imbalance after trim (amp_imbalance) | at most 0.25 dB | 0.237 dB (0.022 to 0.079 dB elsewhere) | slow_hot, 38 GHz | chain | met |
 | Detector zero (detector_zero) | at most 0.7 deg | 1.72 deg worst (sample 4), mean +0.34, sigma 0.56, 5 of 20 over the limit; in-situ zero of the nominal die +0.12 deg (chain) | typical, 20 seeds | mc | missed |
 | Largest trim step (trim_step) | at most 0.35 deg | 0.331 deg (0.267 to 0.316 elsewhere) | slow_hot | trim | met |
-| Largest trim step, core alone (ppf_trim_step, signoff/ppf.toml) | at most 0.35 deg | see the ppf run below | slow_hot | ppf | met |
+| Largest trim step, core alone (ppf_trim_step, signoff/ppf.toml) | at most 0.35 deg | 0.267 to 0.316 deg at typical, slow_cold, fast_hot and fast_cold in the run at e7097d2, whose slow_hot run had not finished when this table was written (0.331 deg there in the run at e7e7d85) | slow_cold | ppf | met at four corners |
 | Code margin (trim_range) | at least 1 code | 15 codes | every corner | chain | met |
 | Code margin, mismatch run (trim_range_mismatch) | at least 1 code | 3 codes (samples 9 and 14, trimmed at codes 3 and 28); 7 to 15 codes for the rest | typical, 20 seeds | mc | met |
 | Swing at 38 GHz (swing) | at least 250 mV | 280 mV (344 to 383 mV elsewhere) | slow_hot | chain | met |
