@@ -153,7 +153,7 @@ The PPF core with its four banks is the one drawn block, written by `layout/caeq
 
 ![PPF core](doc/caequad_ppf_layout.png)
 
-The core is 96 by 179.1 um (17,194 um2). Each of the four outputs carries 34.3 fF of extracted wiring, equal on all four, and the largest coupling between two phases is 0.015 fF. The first-stage nodes carry 13.1 fF (first_0, first_180) and 12.0 fF (first_90, first_270). DRC (KLayout, one thread) and LVS (netgen) pass in the final CI run's `signoff run signoff/ppf.toml`, which also caught the layout fault. The wiring figures come from the extraction of the CI run at commit 4fe9b0b, whose core is the same.
+The core is 96 by 179.1 um (17,194 um2). Each of the four outputs carries 34.3 fF of extracted wiring, equal on all four, and the largest coupling between two phases is 0.015 fF. The first-stage nodes carry 13.1 fF (first_0, first_180) and 12.0 fF (first_90, first_270). DRC (KLayout, one thread) and LVS (netgen) pass in the final CI run's `signoff run signoff/ppf.toml` at commit e7097d2, whose layout fault check had not finished when this was written. The CI run at commit e7e7d85, with the same layout script, caught the layout fault, and its extraction gave the wiring figures above.
 
 ## Open items
 
