@@ -32,12 +32,12 @@ The figures come from two CI runs, each `.ci/run` in a fresh clone with an empty
 | Code margin, mismatch run (trim_range_mismatch) | at least 1 code | 3 codes (samples 9 and 14, trimmed at codes 3 and 28); 7 to 15 codes for the rest | typical, 20 seeds | mc | met |
 | Swing at 38 GHz (swing) | at least 250 mV | 280 mV (344 to 383 mV elsewhere) | slow_hot | chain | met |
 | Largest HBT Vce with swing (vce) | at most 1.5 V | 1.454 V (1.218 to 1.442 V elsewhere) | fast_hot | chain | met |
-| Noise floor estimate (noise_floor_est) | at most -146 dBc/Hz | -147.0 dBc/Hz (-148.2 to -149.2 elsewhere) | fast_cold | noise | met (estimate) |
+| Noise floor estimate over 28 to 38 GHz (noise_floor_est) | at most -146 dBc/Hz | -145.75 dBc/Hz at the Q output, 28 GHz (-147.49 to -148.59 elsewhere, each at Q and 28 GHz) | fast_cold | noise | missed (estimate) |
 | Power with the LO at 33 GHz (power) | at most 50 mW | 49.2 mW | typical | chain | met |
 | TIA phase margin (tia_phase_margin) | at least 45 deg | 73.9 deg (83.7 to 101.5 elsewhere) | slow_cold | tia | met |
 | Model against transistors (model_agreement) | at most 0.3 deg | 0.138 deg (0.022 to 0.129 deg elsewhere; the run at a94c14a read 0.134 and 0.025 to 0.126) | slow_cold | model | met |
 | IRR over the band, stretch | at least 40 dB | 37.3 dB | slow_hot | chain | printed only |
-| Noise floor, stretch | at most -152 dBc/Hz | -147.0 dBc/Hz | fast_cold | noise | printed only |
+| Noise floor, stretch | at most -152 dBc/Hz | -145.75 dBc/Hz | fast_cold | noise | printed only |
 
 Pre-trim and review figures from the same run:
 
@@ -140,7 +140,7 @@ You will mostly use two commands. `make run` is the main job. It builds what it 
 | mc | command | The same trim for the 20 mismatch samples. The trimmed code's own reading window gives the IRR, the amplitude error (amp_err_db) and the phase at 33 GHz, and the in-situ zero between the trim's last two readings is the detector_zero figure. |
 | trim | deck | AC at the bias point over codes 0 to 31, phase at the LO buffer bases; prints the largest step at 33 GHz (the row) and at 28 and 38 GHz. |
 | ppf | deck (signoff/ppf.toml) | The PPF core alone between the real input buffer with its coils and the two LO buffers with the PPF output coils and mixer quads; the largest Q trim step at 33 GHz over codes 0 to 31, on the extracted core. |
-| noise | deck | .noise at the bias point at 33 GHz. Each contribution is referred to the carrier at its own node (input buffer and PPF at the LO buffer base, the LO buffer at its output), so the limiting buffers' small-signal gain does not inflate the upstream part. The figure is an estimate. |
+| noise | deck | .noise at the bias point at the chain's seven band points, each carrier from its own 1 ns transient. Each contribution is referred to the carrier at its own node (input buffer and PPF at the LO buffer base, the LO buffer at its output), so the limiting buffers' small-signal gain does not inflate the upstream part. It prints each output at each point and, as the row's figure, the worst of both outputs over the band with its frequency (floor_est_ghz). The figure is an estimate. |
 | tia | deck | Loop gain of the TIA's local feedback by Middlebrook's double injection. |
 | tia_step | deck | The bias cell, the detector with its LO pins at DC and the TIA with the ADC load, driven by a differential current step of 25 uA a side (about 150 mV at the pins, the full trim span). It prints the largest error from 1.5 ns after each step on (settle_mv) and the overshoot. No row reads it, so `signoff run` leaves it out; `signoff sim signoff/caequad.toml tia_step` and `make crossed` run it. |
 | lobuf_match | deck | The two LO buffers alone, driven from equal sources on vcm behind 200 ohm with the PPF output coils, loaded by their coils and mixer quads. It prints the I/Q amplitude error at the outputs, the interstage node and the bases, the compression, and the mismatch of the two output tails, for mismatch runs of the buffers alone (`signoff sim ... lobuf_match --samples 20`). No row reads it. |
