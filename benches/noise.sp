@@ -13,7 +13,7 @@ vcode2 code2 0 {vdd}
 vcode1 code1 0 {vdd}
 vcode0 code0 0 {vdd}
 
-* LO source, 0 dBm available from 100 ohm differential
+* LO source, 0 dBm available from 100 ohm differential; the control block steps its frequency
 vlo_p src_p 0 dc 0 ac 0.5 sin(0 0.4472 33g 0 0 0)
 vlo_n src_n 0 dc 0 ac 0.5 180 sin(0 0.4472 33g 0 0 180)
 rsource_p src_p lo_p 50

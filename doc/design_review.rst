@@ -7,7 +7,7 @@ fix taken into the design, and the test or run in this project that covers it. A
 against the specification added R12 and R13. The first cut was then read against its own measured results,
 which added R14 to R21. The built macro was read against its netlists, benches and recorded results, which
 added R22 to R29, and the revision made from those findings was worked once more by hand, which added R30 to
-R34. Where a finding is still open, the last column names the run that will cover it.
+R34. Evaluating the noise estimate over the band added R35. Where a finding is still open, the last column names the run that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -188,3 +188,8 @@ R34. Where a finding is still open, the last column names the run that will cove
      - A tester that takes one polarity less an offset read once at code 0 mis-estimates the offset by half the end reading when one polarity is dead (-37 mV on the tests' bent curve). Both guards still pass and the tester returns code 8 instead of 16 (2.1 degrees, about 33.6 dB over the band). A None in one polarity raises a TypeError before the tester's own check.
      - Both polarities are read at codes 0 and 31, with guards on each span, on their signs and on their ratio, and each value is checked before they are combined.
      - Open: tester unit tests for both polarities, with held-out tester cases
+   * - R35
+     - moderate
+     - The noise testbench ran at 33 GHz only. At fast_cold and 28 GHz the Q output read -145.75 dBc/Hz.
+     - Band points in the testbench, rsil pre-stage loads and a fifth emitter a side.
+     - row noise_floor_est

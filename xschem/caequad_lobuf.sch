@@ -12,16 +12,16 @@ C {ipin.sym} -1400 260 0 0 {name=p4 lab=in_n}
 C {iopin.sym} 2650 -420 0 0 {name=p5 lab=out_p}
 C {iopin.sym} 2650 -300 0 0 {name=p6 lab=out_n}
 C {ipin.sym} -1400 660 0 0 {name=p7 lab=ib}
-C {sg13g2_pr/npn13G2.sym} -640 0 0 0 {name=QP1A model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} -640 0 0 0 {name=QP1A model=npn13G2 spiceprefix=X Nx=2}
 C {sg13g2_pr/npn13G2.sym} -470 0 0 0 {name=QP1B model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} -300 0 0 0 {name=QP1C model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} -130 0 0 0 {name=QP1D model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/npn13G2.sym} 640 0 0 1 {name=QP2A model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 640 0 0 1 {name=QP2A model=npn13G2 spiceprefix=X Nx=2}
 C {sg13g2_pr/npn13G2.sym} 470 0 0 1 {name=QP2B model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 300 0 0 1 {name=QP2C model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 130 0 0 1 {name=QP2D model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/rppd.sym} 110 -250 0 0 {name=RLP w=4u l=2.9u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} -110 -250 0 1 {name=RLN w=4u l=2.9u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 110 -250 0 0 {name=RLP w=0.5u l=13.9u model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} -110 -250 0 1 {name=RLN w=0.5u l=13.9u model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 0 -400 0 0 {name=RCM w=4u l=4.9u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 300 -300 0 0 {name=CPRE model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 0 120 0 0 {name=RT1 w=4u l=3.85u model=rppd body=gnd spiceprefix=X b=0 m=1}
@@ -129,9 +129,9 @@ N 0 150 0 170 {lab=gnd}
 C {lab_pin.sym} 0 170 0 1 {name=l10 lab=gnd}
 T {267 ohm, 2 mA from vcm less a Vbe
 no mirror capacitance at 2f} 15 185 0 0 0.2 0.2 {}
-T {0.25 mA each keeps the PPF load light
+T {five emitters a side for low rb noise
 four units, one mismatch draw each} -700 120 0 0 0.2 0.2 {}
-T {0.25 mA each keeps the PPF load light
+T {five emitters a side for low rb noise
 four units, one mismatch draw each} 480 120 0 0 0.2 0.2 {}
 N -110 -220 -110 -160 {lab=mid_n}
 N -110 -160 -110 -100 {lab=mid_n}
@@ -147,10 +147,10 @@ C {lab_pin.sym} 300 -250 0 1 {name=l11 lab=vcc}
 C {lab_wire.sym} 50 -330 0 0 {name=l12 sig_type=std_logic lab=vpre}
 N -1400 -480 0 -480 {lab=vcc}
 N 0 -430 0 -480 {lab=vcc}
-T {204 ohm
-pre-stage gain} -125 -205 0 1 0.2 0.2 {}
-T {204 ohm
-pre-stage gain} 125 -205 0 0 0.2 0.2 {}
+T {205 ohm rsil, its tempco holds
+the pre-stage gain over temperature} -125 -205 0 1 0.2 0.2 {}
+T {205 ohm rsil, its tempco holds
+the pre-stage gain over temperature} 125 -205 0 0 0.2 0.2 {}
 T {0.33 kohm common drop
 sets the output pair base} -30 -420 0 1 0.2 0.2 {}
 T {0.34 pF, holds the

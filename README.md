@@ -32,12 +32,12 @@ The figures come from two CI runs, each `.ci/run` in a fresh clone with an empty
 | Code margin, mismatch run (trim_range_mismatch) | at least 1 code | 3 codes (samples 9 and 14, trimmed at codes 3 and 28); 7 to 15 codes for the rest | typical, 20 seeds | mc | met |
 | Swing at 38 GHz (swing) | at least 250 mV | 280 mV (344 to 383 mV elsewhere) | slow_hot | chain | met |
 | Largest HBT Vce with swing (vce) | at most 1.5 V | 1.454 V (1.218 to 1.442 V elsewhere) | fast_hot | chain | met |
-| Noise floor estimate over 28 to 38 GHz (noise_floor_est) | at most -146 dBc/Hz | -145.75 dBc/Hz at the Q output, 28 GHz (-147.49 to -148.59 elsewhere, each at Q and 28 GHz) | fast_cold | noise | missed (estimate) |
+| Noise floor estimate over 28 to 38 GHz (noise_floor_est) | at most -146 dBc/Hz | -146.76 dBc/Hz at the Q output, 28 GHz (-148.05 to -149.17 elsewhere, each at Q and 28 GHz) | fast_cold | noise | met (estimate) |
 | Power with the LO at 33 GHz (power) | at most 50 mW | 49.2 mW | typical | chain | met |
 | TIA phase margin (tia_phase_margin) | at least 45 deg | 73.9 deg (83.7 to 101.5 elsewhere) | slow_cold | tia | met |
 | Model against transistors (model_agreement) | at most 0.3 deg | 0.138 deg (0.022 to 0.129 deg elsewhere; the run at a94c14a read 0.134 and 0.025 to 0.126) | slow_cold | model | met |
 | IRR over the band, stretch | at least 40 dB | 37.3 dB | slow_hot | chain | printed only |
-| Noise floor, stretch | at most -152 dBc/Hz | -145.75 dBc/Hz | fast_cold | noise | printed only |
+| Noise floor, stretch | at most -152 dBc/Hz | -146.76 dBc/Hz | fast_cold | noise | printed only |
 
 Pre-trim and review figures from the same run:
 
@@ -70,7 +70,7 @@ The 20-sample mc run at typical measured a pre-trim phase error (code 15, 33 GHz
 | caequad_bias | sg13_hv_pmos mirror of the 100 uA reference into every block, and vcm (an HBT Vbe plus 0.6 V on rppd, about 1.35 V) for the PPF and the LO buffer bases | about 0.7 mA |
 | caequad_inbuf | cascode npn13G2 pair with 50 ohm rppd emitter degeneration, 100 ohm rppd termination, AC-coupled in and out, tank coil at the top level | about 6.0 mA |
 | caequad_ppf | two-stage RC-CR filter of rsil and cap_cmim (first stage fed RC-CR fashion, second stage staggered) and four 5-bit banks of the trim unit caequad_ppf_unit, drawn as one array per bit and bank, the Q banks on the code pins and the I banks tied at code 15, the middle of the range; each unit is a 1.15 um cap_cmim in series with a 3.5 kohm rppd that a 9 um sg13_hv_nmos switch bridges, so a step turns the Q phase at nearly constant amplitude | none |
-| caequad_lobuf (x2) | pre-stage pair with rppd loads under a common-mode drop resistor and a 267 ohm rppd tail from vcm less a Vbe; cascode output pair with a 350 ohm de-Q resistor across the coils and a 50 ohm rsil between its tail and a mirror, which carries 0.12 V of rppd source degeneration like its reference so that the I and Q tails match; every HBT on an LO node is four instances | about 2.0 + 3.0 mA each |
+| caequad_lobuf (x2) | pre-stage pair of five emitters a side (one of its four instances is Nx=2) with rsil loads, whose +3100 ppm/K holds the pre-stage gain over temperature, under a common-mode drop resistor and a 267 ohm rppd tail from vcm less a Vbe; cascode output pair with a 350 ohm de-Q resistor across the coils and a 50 ohm rsil between its tail and a mirror, which carries 0.12 V of rppd source degeneration like its reference so that the I and Q tails match; every HBT on an LO node is four instances | about 2.0 + 3.0 mA each |
 | caequad_pd | two Gilbert multipliers with swapped ports and summed collectors, four instances per device; quad drive delayed by 330 ohm wide rppd strips, 200 ohm rppd in each tail and 19 fF at each transconductor base keep the LO outputs' 2f common mode out of the zero | about 1.35 mA |
 | caequad_tia | matched sg13_hv_pmos sources feed the detector collectors; sg13_hv_pmos common-gate devices boosted by an NPN pair carry the difference into 1.5 kohm rppd loads, which return to a shift node that a PMOS source follower holds a fixed rppd drop below vcc; 64 npn13G2 emitter followers a side at 300 uA drive the pins, which moves the output pole from about 200 to 590 MHz with the ADC's 0.5 pF | about 2.3 mA |
 
@@ -89,7 +89,7 @@ Every leaf cell is an xschem schematic drawn with wires, the signal path from le
 
 The outputs sit at vcc, so the mixer's switching quad must be AC-coupled and bias its own bases at least 0.3 V below its collectors at every corner, as the benches' quad does (0.7 V below its supply through rppd, collectors 0.2 V below). A quad whose bases sit at vcc runs in soft saturation, which inflates its capacitance and its mismatch on the LO nodes.
 
-The coils (spice/coil.spice) sit at the top level, outside the drawn core: one on each input buffer collector (250 pH), one on each PPF output returned to vcm (210 pH, which tunes out the LO buffer base, a bank and the core's extracted wiring) and one on each LO output (310 pH). Each is an inductor with a series resistor that gives Q = 10 at 33 GHz.
+The coils (spice/coil.spice) sit at the top level, outside the drawn core: one on each input buffer collector (250 pH), one on each PPF output returned to vcm (200 pH, which tunes out the LO buffer base, a bank and the core's extracted wiring) and one on each LO output (310 pH). Each is an inductor with a series resistor that gives Q = 10 at 33 GHz.
 
 ## Trim at test
 

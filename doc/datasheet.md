@@ -21,7 +21,7 @@ The macro holds its trim code on pins and contains no on-chip logic. For that re
 | caequad_bias | sg13_hv_pmos mirror of the 100 uA reference into every block, and the common-mode level vcm (an HBT Vbe plus 0.6 V on rppd, about 1.35 V) for the PPF and the LO buffer bases | about 0.7 mA |
 | caequad_inbuf | cascode npn13G2 pair with 50 ohm rppd emitter degeneration and an on-chip 100 ohm rppd termination, AC-coupled in and out | about 6.0 mA |
 | caequad_ppf | two-stage RC-CR filter of rsil and cap_cmim with four 5-bit banks, one on each output phase (the I banks are tied to code 15, the middle of the range). Each unit is a 1.15 um cap_cmim in series with a 3.5 kohm rppd that a 9 um sg13_hv_nmos switch bridges. | none |
-| caequad_lobuf (two) | pre-stage pair with rppd loads under a common-mode drop resistor and a 267 ohm rppd tail, and a cascode output pair with a 350 ohm de-Q resistor across its coils. The output tail runs through a 50 ohm rsil into a mirror with about 0.12 V of rppd source degeneration, like its reference, so that the I and Q tails match. | about 2.0 + 3.0 mA each |
+| caequad_lobuf (two) | pre-stage pair of five emitters a side (four instances, one of them Nx=2) with rsil loads under a common-mode drop resistor and a 267 ohm rppd tail. The loads' +3100 ppm/K follows the pair's gm, which falls as 1/T, so the pre-stage gain holds over temperature. It drives a cascode output pair with a 350 ohm de-Q resistor across its coils. The output tail runs through a 50 ohm rsil into a mirror with about 0.12 V of rppd source degeneration, like its reference, so that the I and Q tails match. | about 2.0 + 3.0 mA each |
 | caequad_pd | two Gilbert multipliers with swapped ports and summed collectors, a 200 ohm rppd in each tail and 330 ohm rppd strips delaying the quad drive | about 1.35 mA |
 | caequad_tia | folded common-gate sg13_hv_pmos TIA with an NPN booster. Its 1.5 kohm rppd loads return to a shift node that a PMOS source follower holds a fixed rppd drop below vcc, so the common-gate headroom tracks vcc. 64 npn13G2 emitter followers a side at 300 uA drive pd_p and pd_n. | about 2.3 mA |
 
@@ -30,7 +30,7 @@ The coils sit at the macro's top level, outside the drawn PPF core. Every figure
 | Coil | Where | Value |
 |---|---|---|
 | input tank | each input buffer collector | 250 pH |
-| PPF output | each PPF output, returned to vcm | 210 pH |
+| PPF output | each PPF output, returned to vcm | 200 pH |
 | LO output | each LO output, returned to vcc | 310 pH |
 
 ## Ports
@@ -87,12 +87,12 @@ The rows below are judged by `signoff run` in the CI run at commit a94c14a. A ro
 | trim_range_mismatch | at least 1 code | 3 codes | typical samples 9 and 14 | mc | extracted | met |
 | swing | at least 250 mV | 280 mV (344 to 383 elsewhere) | slow_hot | chain | extracted | met |
 | vce | at most 1.5 V | 1.454 V (1.218 to 1.442 elsewhere) | fast_hot | chain | extracted | met |
-| noise_floor_est | at most -146 dBc/Hz | -145.75 dBc/Hz, Q output at 28 GHz (-148.59 to -147.49 elsewhere) | fast_cold | noise | extracted | missed |
+| noise_floor_est | at most -146 dBc/Hz | -146.76 dBc/Hz, Q output at 28 GHz (-149.17 to -148.05 elsewhere) | fast_cold | noise | extracted | met |
 | power | at most 50 mW | 49.2 mW | typical | chain | extracted | met |
 | tia_phase_margin | at least 45 deg | 73.9 deg (83.7 to 101.5 elsewhere) | slow_cold | tia | schematic | met |
 | model_agreement | at most 0.3 deg | 0.134 deg (0.025 to 0.126 elsewhere) | slow_cold | model | model against extracted | met |
 | irr_band_stretch | at least 40 dB | 37.3 dB (44.6 to 48.2 elsewhere) | slow_hot | chain | extracted | printed only |
-| noise_floor_stretch | at most -152 dBc/Hz | -145.75 dBc/Hz, Q output at 28 GHz (-148.59 to -147.49 elsewhere) | fast_cold | noise | extracted | printed only |
+| noise_floor_stretch | at most -152 dBc/Hz | -146.76 dBc/Hz, Q output at 28 GHz (-149.17 to -148.05 elsewhere) | fast_cold | noise | extracted | printed only |
 
 The spec check ended OPEN after 2912 s, with 14 of its 15 items passed. The one that failed, detector_zero, stands on the project's list of open items, and the stretch rows are printed only. Row detector_zero reads the in-situ zero of each mismatch sample from mc (see Mismatch), and no separate detector testbench judges it.
 
@@ -213,9 +213,9 @@ The chain testbench trims the die through the tester procedure at 27 C and 2.5 V
 | largest mixer quad Vbc with swing (V) | -0.25 | -0.30 | -0.36 | -0.20 | -0.16 |
 | least MOS Vds - Vdsat (mV) | 120 | 74 | 111 | 68 | 136 |
 | supply power, LO at 33 GHz (mW) | 49.2 | 45.1 | 45.3 | 53.7 | 53.3 |
-| noise floor estimate, worst output and frequency over the band (dBc/Hz) | -147.61 (Q, 28 GHz) | -147.60 (Q, 28 GHz) | -148.59 (Q, 28 GHz) | -147.49 (Q, 28 GHz) | -145.75 (Q, 28 GHz) |
+| noise floor estimate, worst output and frequency over the band (dBc/Hz) | -148.33 (Q, 28 GHz) | -148.52 (Q, 28 GHz) | -149.17 (Q, 28 GHz) | -148.05 (Q, 28 GHz) | -146.76 (Q, 28 GHz) |
 
-The noise floor is an estimate from .noise at the bias point, because ngspice has no periodic noise analysis. Each contribution is referred to the carrier at its own node, so the limiting buffers' small-signal gain does not inflate the upstream part. The figure is the noise density over the carrier power, with no credit for the AM half, over 28 to 38 GHz. The noise figures come from `signoff sim signoff/caequad.toml noise` at the five corners (extracted), and the row fails at fast_cold, where the Q output reads -145.75 dBc/Hz at 28 GHz and -146.42 dBc/Hz at 30 GHz.
+The noise floor is an estimate from .noise at the bias point, because ngspice has no periodic noise analysis. Each contribution is referred to the carrier at its own node, so the limiting buffers' small-signal gain does not inflate the upstream part. The figure is the noise density over the carrier power, with no credit for the AM half, over 28 to 38 GHz. The noise figures come from `signoff sim signoff/caequad.toml noise` at the five corners (extracted). The estimate is worst at the Q output at the low band edge at every corner, where the pre-stage's capacitive load gives the most gain and the output carrier is smallest.
 
 The least MOS Vds - Vdsat belongs to the TIA's PMOS current sources at every corner except slow_cold, where it belongs to a detector tail source. The power at typical, 49.2 mW, leaves 0.8 mW to the limit. It was 47.7 mW in the CI run at commit e7e7d85, before the TIA's output stage.
 
@@ -442,7 +442,7 @@ This row of the specification is missed in the CI run at commit a94c14a:
 |---|---|---|---|---|
 | detector_zero | at most 0.7 deg | 1.72 deg worst, mean +0.34 deg, sigma 0.56 deg, 5 of 20 samples over the limit (samples 4, 7, 11, 14 and 20) | extracted | typical, sample 4 |
 
-Three attempts on this row are recorded in Design failures, section Detector and TIA. The stretch rows are printed only. IRR over the band reached 37.3 dB at slow_hot against 40 dB, and the noise floor estimate -145.75 dBc/Hz at fast_cold and 28 GHz against -152 dBc/Hz (extracted).
+Three attempts on this row are recorded in Design failures, section Detector and TIA. The stretch rows are printed only. IRR over the band reached 37.3 dB at slow_hot against 40 dB, and the noise floor estimate -146.76 dBc/Hz at fast_cold and 28 GHz against -152 dBc/Hz (extracted).
 
 The planted faults are checked in the same run, each on its own faulted build, with these results:
 

@@ -17,6 +17,10 @@ Each failure met while building caequad, with its cause and the fix. Figures com
 - **Active-inductor load.** An HBT with a base resistor as the pre-stage load added more capacitance than it cancelled, so it was dropped.
 - **Compression short of 20 times.** The output pair and the pre-stage collectors put 45 to 50 fF on each interstage node, so 1.5 mA can swing it only about 150 mV differential at 38 GHz and the compression at slow_hot, 38 GHz is 3.7 times. Open: a third stage or a stronger pre-stage costs about 3 mA in all.
 - **Pre-stage tail short of headroom at 2 mA.** The series resistor to the mirror left 0.02 to 0.13 V over Vdsat. It was cut from 115 to 77 ohm.
+- **Noise estimate over the limit at the low band edge.** The noise testbench ran at 33 GHz only. Evaluated at the chain's band points, with the circuits unchanged, the estimate at fast_cold read -145.75 dBc/Hz at the Q output at 28 GHz and -146.42 at 30 GHz against -146 (-147.49 to -148.59 at the other corners, each at Q and 28 GHz). At 28 GHz 37 percent of the Q output's noise density came from the LO buffer's pre-stage, nine tenths of it from its input pair (base resistance 58 percent of that, collector shot noise 29, emitter resistance 13). That noise reaches the output through the small-signal gain of both stages, which is highest in the cold, where the pair's gm rises as 1/T, and at the low band edge, where the pre-stage's mostly capacitive load gives the most gain, while the output carrier is smallest there (717 against 790 mV peak-to-peak at 33 GHz). Each attempt was run with `signoff sim` (noise at fast_cold, chain at slow_hot, schematic with the extracted core):
+  1. Pre-stage loads cut from 205 to 154 ohm of rppd, with the common drop raised from 335 to 361 ohm to hold the collectors' level. The estimate read -146.03 dBc/Hz, but amp_imbalance rose to 0.255 dB and the swing fell to 271 mV at slow_hot, 38 GHz. Left out.
+  2. Pre-stage loads of rsil, 205 ohm at 27 C. Its +3100 ppm/K follows the 1/T of the pair's gm, so the pre-stage gain holds over temperature, and its bcs corner lowers the gain at the fast corners. The estimate read -146.05 dBc/Hz, with amp_imbalance 0.224 dB and swing 283 mV at slow_hot, 38 GHz, and vce 1.451 V at fast_cold. It met the row by 0.05 dB, too little to keep alone.
+  3. Kept. The rsil loads, and a fifth emitter a side in the input pair (one of its four instances is Nx=2, so the mismatch draws keep their order), which cuts the pair's base and emitter resistance noise by a fifth. The extra emitter adds about 6 fF to each base, so the PPF output coil went from 210 to 200 pH. At the five corners the estimate reads -146.76 dBc/Hz at fast_cold (Q, 28 GHz) and -148.05 to -149.17 elsewhere, amp_imbalance 0.230 dB and swing 279 mV at slow_hot, vce 1.439 V at fast_cold, power 49.33 mW at typical, and the largest trim step 0.323 deg at slow_hot (0.366 deg at the crossing fast_devices_slow_rc_hot, against 0.375 before). A sixth emitter with a 190 pH coil, as a separate instance, read -147.48 dBc/Hz, but amp_imbalance 0.240 dB and swing 273 mV at slow_hot, so five were kept.
 
 ## PPF and trim bank
 
