@@ -30,7 +30,7 @@ def test_binary_weights():
 
 def test_coil_from_the_coil_model():
     print("PPF output coil")
-    assert model.coil() == pytest.approx({"coil_l": 210e-12, "coil_q": 10.0, "coil_f0": 33e9, "g_drive": 0.0, "c_drive": 0.0})
+    assert model.coil() == pytest.approx({"coil_l": 200e-12, "coil_q": 10.0, "coil_f0": 33e9, "g_drive": 0.0, "c_drive": 0.0})
 
 
 def test_balanced_code_is_in_quadrature():
@@ -51,7 +51,7 @@ def test_more_q_units_turn_q_later():
 def test_base_admittance_of_a_known_load():
     print("LO buffer base admittance from the bench phasors")
     fit = model.coil()
-    coil = 2 * math.pi * 33e9 * 210e-12 / 10 + 2j * math.pi * 33e9 * 210e-12
+    coil = 2 * math.pi * 33e9 * 200e-12 / 10 + 2j * math.pi * 33e9 * 200e-12
     for load in (2e-3 + 5e-3j, 4e-3 - 1e-3j):
         base = 0.15 * np.exp(0.3j)
         drive = base * (1 + model.DRIVE_OHM * (load + 1 / coil))
