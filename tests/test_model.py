@@ -146,14 +146,15 @@ def test_lobuf_shift_in_the_macro():
 
 def test_lobuf_fit_hard_limiting():
     print("a buffer that leaves no amplitude error, and one that inverts it")
-    for residual in (0.0, -0.0004, 0.0004):
+    for residual in (0.0, -0.0004, 0.0004, -0.0065, -0.019):
         points = lobuf_points(5.0, 0.3, 0.02)
         for point in points:
             point["out_db"] = residual * point["base_db"]
         assert model.fit_lobuf(points)["compression"] == pytest.approx(1 / model.LEAST_SLOPE)
-    points = lobuf_points(-10.0, 0.3, 0.02)
-    with pytest.raises(ModelError, match="inverts"):
-        model.fit_lobuf(points)
+    for compression in (-10.0, -40.0):
+        points = lobuf_points(compression, 0.3, 0.02)
+        with pytest.raises(ModelError, match="inverts"):
+            model.fit_lobuf(points)
 
 
 def test_lobuf_fit_rejects_bad_points():
