@@ -111,28 +111,20 @@ def test_flat_stand_in_gives_the_resistor_floor(tmp_path):
     assert figures["floor_est_dbc_hz"] == pytest.approx(expected, abs=0.1)
 
 
-def test_worst_is_i_at_the_top_of_the_band(tmp_path):
-    print("extra noise rising with frequency on I")
-    figures, log = run(tmp_path, deck_text(RISING_ON_I))
+@pytest.mark.parametrize("extra, output, other, worst_ghz, best_ghz", [
+    (RISING_ON_I, "i", "q", 38, 28),
+    (FALLING_ON_Q, "q", "i", 28, 38),
+])
+def test_worst_output_and_frequency(tmp_path, extra, output, other, worst_ghz, best_ghz):
+    print(f"extra noise on {output.upper()}, worst at {worst_ghz} GHz")
+    figures, log = run(tmp_path, deck_text(extra))
     assert "floor_est_dbc_hz" in figures, log[-2000:]
-    rising = per_point(figures, "i")
-    assert rising[38] > rising[28] + 0.3
-    assert figures["floor_i_dbc_hz"] > figures["floor_q_dbc_hz"] + 0.3
-    assert figures["floor_est_dbc_hz"] == pytest.approx(max(rising.values()), abs=2e-3)
-    assert figures["floor_est_dbc_hz"] == figures["floor_i_dbc_hz"]
-    assert figures["floor_est_ghz"] == 38 and figures["floor_i_ghz"] == 38
-
-
-def test_worst_is_q_at_the_bottom_of_the_band(tmp_path):
-    print("extra noise falling with frequency on Q")
-    figures, log = run(tmp_path, deck_text(FALLING_ON_Q))
-    assert "floor_est_dbc_hz" in figures, log[-2000:]
-    falling = per_point(figures, "q")
-    assert falling[28] > falling[38] + 0.3
-    assert figures["floor_q_dbc_hz"] > figures["floor_i_dbc_hz"] + 0.3
-    assert figures["floor_est_dbc_hz"] == pytest.approx(max(falling.values()), abs=2e-3)
-    assert figures["floor_est_dbc_hz"] == figures["floor_q_dbc_hz"]
-    assert figures["floor_est_ghz"] == 28 and figures["floor_q_ghz"] == 28
+    points = per_point(figures, output)
+    assert points[worst_ghz] > points[best_ghz] + 0.3
+    assert figures[f"floor_{output}_dbc_hz"] > figures[f"floor_{other}_dbc_hz"] + 0.3
+    assert figures["floor_est_dbc_hz"] == pytest.approx(max(points.values()), abs=2e-3)
+    assert figures["floor_est_dbc_hz"] == figures[f"floor_{output}_dbc_hz"]
+    assert figures["floor_est_ghz"] == worst_ghz and figures[f"floor_{output}_ghz"] == worst_ghz
 
 
 def test_no_carrier_gives_no_floor(tmp_path):
