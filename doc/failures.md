@@ -78,7 +78,7 @@ Each failure met while building caequad, with its cause and the fix. Figures com
 - **Degenerated cascode bias broke the ppf testbench's operating point.** With the cascode reference degenerated like the mirror, gmin and source stepping both failed at slow_hot in the ppf deck, though chain and trim converged. The cascode reference stays undegenerated at 8 um.
 - **A looser tolerance moved the band edge.** A relative tolerance of 3e-4 cut a reading's CPU time by a third and moved it only 0.02 degree at typical, 33 GHz, but at slow_hot, 38 GHz it moved the amplitude error from 0.239 to 0.268 dB and the phase by 0.08 degree (3e-5 gives 0.230 dB). The whole-macro benches stay at 1e-4. On mc sample 5 at code 28 a reading gave -1.75 mV at 1e-4 with a 1 ps step, -2.98 mV at 3e-4, -1.09 mV at 3e-5 and -0.89 mV at 1e-4 with a 0.5 ps step, and the output phase 1.296, 1.229, 1.335 and 1.347 degrees. At the benches' settings a reading therefore carries about 1 mV (0.07 degree) of numerical error, and a phase about 0.05 degree. The tighter settings cost 1.2 (0.5 ps step) to 1.9 times (3e-5) the CPU time of a reading, which CI cannot afford, so the figures hold to that accuracy.
 
-- **Model fault without a figure at fast_cold.** In the CI run at commit b6ef2be the model bench with the MSB fault stopped at fast_cold, because the LO buffers, driven at 183 mV by the faulted filter, turned the amplitude error over by -0.0065 dB per dB, and the fit took any slope under -0.002 as an inverted buffer. The other four corners read 1.40 to 1.48 deg against 0.3, but signoff could not count the fault as caught with one run giving no value. The clean macro reads a slope of about 0.000 there (169 mV at the bases). An inversion under 0.02 dB per dB moves the outputs by less than the amplitude rows resolve, so the fit now counts it as full limiting and fails only on a larger one.
+- **Model fault without a figure at fast_cold.** In the CI run at commit b6ef2be the model bench with the MSB fault stopped at fast_cold, because the LO buffers, driven at 183 mV by the faulted filter, turned the amplitude error over by -0.0065 dB per dB, and the fit took any slope under -0.002 as an inverted buffer. The other four corners read 1.40 to 1.48 deg against 0.3, but signoff could not count the fault as caught with one run giving no value. The clean macro reads a slope of about 0.000 there (169 mV at the bases). An inversion under 0.02 dB per dB moves the outputs by less than the amplitude rows resolve, so the fit now counts it as full limiting and fails only on a larger one. After the fix the faulted model read 1.23 to 1.48 deg at all five corners in `signoff run signoff/caequad.toml --only faults` at commit 25dafe3, which was stopped before its verdict.
 - **Model off at the cold corners after the LO buffer change.** The model met model_agreement at all five corners with the earlier LO buffers (0.074 to 0.268 degree, the least margin at slow_cold). With the degenerated output tails the final CI run reads 0.446 degree at fast_cold and 0.441 degree at slow_cold, both at code 0 (slow_cold: model -5.47, transistors -5.03 degrees), with offsets of 0.39 and 0.33 degree at code 16, while fast_hot agrees within 0.052 degree. The buffer bench that sets the model's compression, AM-PM and pull drives pure sines at 33 GHz, while in the macro the bases also carry the input buffer's harmonics, which is the likely source of the offset that the bench does not see. Second attempt, which met the row: the model bench reads the LO buffers' own phase shift in the macro at the balanced code (output phase less base phase, less the bench's AM-PM and pull terms) and the model adds it as lobuf_shift. It reads +0.39 degree at fast_cold, +0.30 at slow_cold and +0.19 at typical. With it the model agrees within 0.057 (typical), 0.145 (slow_cold), 0.138 (slow_hot), 0.129 (fast_hot) and 0.074 degree (fast_cold), from `signoff sim signoff/caequad.toml model` at each corner at commit 31601d6. With the MSB fault it reads 1.46 degrees at typical.
 
 ## Whole macro
