@@ -51,7 +51,8 @@ def test_more_q_units_turn_q_later():
 def test_base_admittance_of_a_known_load():
     print("LO buffer base admittance from the bench phasors")
     fit = model.coil()
-    coil = 2 * math.pi * 33e9 * 200e-12 / 10 + 2j * math.pi * 33e9 * 200e-12
+    reactance = 2 * math.pi * fit["coil_f0"] * fit["coil_l"]
+    coil = reactance / fit["coil_q"] + 1j * reactance
     for load in (2e-3 + 5e-3j, 4e-3 - 1e-3j):
         base = 0.15 * np.exp(0.3j)
         drive = base * (1 + model.DRIVE_OHM * (load + 1 / coil))

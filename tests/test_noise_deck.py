@@ -35,7 +35,7 @@ rquad lo_p lo_n 100meg
 .ends caequad_mixer_quad
 """
 
-BASE = """ebase_{name} drive_{name} gnd {pin} gnd 2
+BASE = """ebase_{name} drive_{name} gnd {pin} gnd {gain}
 rseries_{name} drive_{name} ppf_{name} 100
 rshunt_{name} ppf_{name} gnd 100"""
 
@@ -61,7 +61,7 @@ cextra_n tuned_n gnd 6.46f"""
 def deck_text(extra="", base_gain=2):
     """The noise testbench with the stand-in in place of the macro and the bench loads."""
     pins = {"i_p": "lo_p", "i_n": "lo_n", "q_p": "lo_p", "q_n": "lo_n"}
-    bases = "\n".join(BASE.format(name=name, pin=pin) for name, pin in pins.items()).replace(" gnd 2\n", f" gnd {base_gain}\n")
+    bases = "\n".join(BASE.format(name=name, pin=pin, gain=base_gain) for name, pin in pins.items())
     outputs = "\n".join(OUTPUT.format(name=name) for name in pins)
     lines = [line for line in DECK.read_text().splitlines() if not line.startswith(".include")]
     stand_in = STAND_IN.format(bases=bases, outputs=outputs, extra=extra)
